@@ -1,0 +1,33 @@
+abate-skew differential loop in hold, broken at the outputs by double injection
+.include cells/ota.spice
+.include benches/lib/sh_switches.spice
+.include benches/lib/sh_network.spice
+.include benches/lib/supplies.spice
+.include benches/lib/hold_loop.spice
+
+Xdut vdd 0 ibias vocm inp inn outp outn ota
+
+* injections, antiphase on the two sides: forward into the network, return from the OTA
+Vinjp loadp outp dc 0 ac 1
+Vinjn loadn outn dc 0 ac 1 180
+Iinjp 0 loadp dc 0 ac 0
+Iinjn 0 loadn dc 0 ac 0 180
+
+.control
+op
+let vin_cm_mv = 500 * (v(inp) + v(inn))
+let sat_tail_mv = 1000 * (abs(@m.xdut.xsplit.xcore.xtail.msky130_fd_pr__pfet_01v8_lvt[vds]) - abs(@m.xdut.xsplit.xcore.xtail.msky130_fd_pr__pfet_01v8_lvt[vdsat]))
+echo "vin_cm_mv = $&vin_cm_mv"
+echo "sat_tail_mv = $&sat_tail_mv"
+ac dec 40 1e3 1e10
+let tv = -(v(outp) - v(outn)) / (v(loadp) - v(loadn))
+alter @vinjp[acmag] = 0
+alter @vinjn[acmag] = 0
+alter @iinjp[acmag] = 1
+alter @iinjn[acmag] = 1
+ac dec 40 1e3 1e10
+let iret = -(i(vinjp) - i(vinjn))
+let ti = -iret / (2 + iret)
+wrdata loop.dat ac1.tv ti
+.endc
+.end

@@ -1,0 +1,16 @@
+* open loop at vcmi, with a bench DC servo that nulls the differential output
+Xdut vdd 0 ibias vocm inp inn outp outn ota
+XLp outp 0 sky130_fd_pr__cap_mim_m3_1 w=31.4 l=31.4
+XLn outn 0 sky130_fd_pr__cap_mim_m3_1 w=31.4 l=31.4
+
+* inputs: vcmi +- half of (servo correction + test signal), through 100 ohm
+Vac vac 0 dc 0 ac 1
+Bp inp_src 0 V = V(vcmi) + 0.5 * (V(servo) + V(vac))
+Bn inn_src 0 V = V(vcmi) - 0.5 * (V(servo) + V(vac))
+Rp inp_src inp 100
+Rn inn_src inn 100
+
+* servo: integrator on the differential output, crossover near 0.3 mHz
+Gservo servo 0 outp outn 1
+Rservo servo 0 1meg
+Cservo servo 0 1e6

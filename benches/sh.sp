@@ -1,0 +1,47 @@
+abate-skew flip-around S/H: +0.8 V, -0.8 V, +0.4 V and -0.4 V differential
+.include cells/ota.spice
+.include benches/lib/sh_switches.spice
+.include benches/lib/sh_network.spice
+.include benches/lib/supplies.spice
+.option reltol=1e-4
+
+Xdut vdd 0 ibias vocm inp inn outp outn ota
+Xsh vddd 0 vip vin vcmi ph1 ph1b ph1e ph2 ph2b inp inn outp outn sh_network
+
+* clocks: phi1 samples and resets, phi1e opens 1 ns before it, phi2 holds; 604 ns period
+Vph1 ph1_src 0 PWL(0 {vdd} 100n {vdd} 199.75n {vdd} 200.25n 0 603.75n 0 604.25n {vdd} 704n {vdd}) r=100n
+Vph1e ph1e_src 0 PWL(0 {vdd} 100n {vdd} 198.75n {vdd} 199.25n 0 603.75n 0 604.25n {vdd} 704n {vdd}) r=100n
+Vph2 ph2_src 0 PWL(0 0 100n 0 201.75n 0 202.25n {vdd} 601.75n {vdd} 602.25n 0 704n 0) r=100n
+Rph1 ph1_src ph1_raw 100
+Rph1e ph1e_src ph1e_raw 100
+Rph2 ph2_src ph2_raw 100
+Xck1 ph1_raw ph1 ph1b vddd 0 sh_clock
+Xck1e ph1e_raw ph1e ph1e_b vddd 0 sh_clock
+Xck2 ph2_raw ph2 ph2b vddd 0 sh_clock
+
+* inputs: 0.9 V +- half the step, changed in the middle of each hold phase
+Vip vip_src 0 PWL(0 1.3 404n 1.3 404.5n 0.5 1008n 0.5 1008.5n 1.1 1612n 1.1 1612.5n 0.7)
+Vin vin_src 0 PWL(0 0.5 404n 0.5 404.5n 1.3 1008n 1.3 1008.5n 0.7 1612n 0.7 1612.5n 1.1)
+Rip vip_src vip 100
+Rin vin_src vin 100
+
+.control
+save outp outn ph2 inp inn
+tran 0.1n 2420n 0 0.2n
+let vd = v(outp) - v(outn)
+let top_low = vecmin(v(inp))
+if vecmin(v(inn)) < top_low
+  let top_low = vecmin(v(inn))
+end
+let top_high = vecmax(v(inp))
+if vecmax(v(inn)) > top_high
+  let top_high = vecmax(v(inn))
+end
+let top_min_mv = top_low * 1000
+let top_max_mv = top_high * 1000
+echo "top_min_mv = $&top_min_mv"
+echo "top_max_mv = $&top_max_mv"
+linearize vd ph2
+wrdata sh.dat vd ph2
+.endc
+.end

@@ -1,0 +1,27 @@
+* abate-skew top: the four blocks and the estimated wire loads between them
+
+* o1p and o1n come out on two pins each, core side and stage-2 side, for the CM loop-break
+* bench: every common-mode path (the CMFB and the one back through the sampling caps) passes there
+.subckt ota_split vdd vss ibias vocm inp inn outp outn o1p o1n o1p_stage2 o1n_stage2
+Xbias vdd vss ibias vbn vbp ota_bias
+Xcore vdd vss inp inn o1p o1n vbp vcmfb ota_core
+Xstage2 vdd vss o1p_stage2 o1n_stage2 outp outn vbp ota_stage2
+Xcmfb vdd vss outp outn vocm vcmfb vbn ota_cmfb
+
+* wire loads, from a floorplan estimate of 0.1 fF/um on metal 1 and 2
+Cw_o1p o1p vss 8f
+Cw_o1n o1n vss 8f
+Cw_o1p_stage2 o1p_stage2 vss 7f
+Cw_o1n_stage2 o1n_stage2 vss 7f
+Cw_outp outp vss 30f
+Cw_outn outn vss 30f
+Cw_vcmfb vcmfb vss 20f
+Cw_vbp vbp vss 40f
+Cw_vbn vbn vss 30f
+Cw_inp inp vss 10f
+Cw_inn inn vss 10f
+.ends ota_split
+
+.subckt ota vdd vss ibias vocm inp inn outp outn
+Xsplit vdd vss ibias vocm inp inn outp outn o1p o1n o1p o1n ota_split
+.ends ota

@@ -1,0 +1,95 @@
+import math
+import re
+
+import numpy as np
+import pytest
+
+import settle
+from conftest import CASES
+
+BAND = 0.4e-3
+STEP = 0.1e-9
+
+
+def trace(steps, tau, vdd=1.8, invert=False):
+    """Reset 200 ns, hold 400 ns, for each (target, gain error %) with its own tau."""
+    time = np.arange(0, len(steps) * 604e-9 + 100e-9, STEP)
+    value = np.zeros_like(time)
+    clock = np.zeros_like(time)
+    for number, ((target, error), constant) in enumerate(zip(steps, tau)):
+        start = 100e-9 + number * 604e-9 + 202e-9
+        end = start + 400e-9
+        hold = (time >= start) & (time < end)
+        final = target * (1 + error / 100)
+        value[hold] = final * (1 - np.exp(-(time[hold] - start) / constant))
+        clock[hold] = vdd
+    if invert:
+        clock = vdd - clock
+    return time, value, clock
+
+
+def write(path, time, value, clock):
+    with open(path, "w") as handle:
+        for t, v, c in zip(time, value, clock):
+            handle.write(f" {t:.8e} {v:.8e} {t:.8e} {c:.8e}\n")
+
+
+def figures(capsys):
+    return {k: float(v) for k, v in re.findall(r"^(\w+) = (\S+)$", capsys.readouterr().out, re.M)}
+
+
+def expected_settle(target, error, tau):
+    return tau * math.log(abs(target * (1 + error / 100)) / BAND) * 1e9
+
+
+@pytest.mark.parametrize("order", [0, 1])
+def test_worse_polarity_in_both_orders(tmp_path, capsys, order):
+    steps = [(0.8, 0.10), (-0.8, -0.30)]
+    tau = [16e-9, 24e-9]
+    if order:
+        steps, tau = steps[::-1], tau[::-1]
+    write(tmp_path / "sh.dat", *trace(steps, tau))
+    assert settle.main([str(tmp_path / "sh.dat"), 
+                        "--targets=" + ",".join(str(s[0]) for s in steps)]) == 0
+    found = figures(capsys)
+    assert found["settle_ns"] == pytest.approx(expected_settle(-0.8, -0.30, 24e-9), abs=0.5)
+    assert found["gain_err_pct"] == pytest.approx(0.30, abs=0.002)
+
+
+def test_half_scale_spread(tmp_path, capsys):
+    steps = [(0.8, 0.10), (-0.8, 0.12), (0.4, 0.50), (-0.4, 0.11)]
+    tau = [16e-9] * 4
+    write(tmp_path / "sh.dat", *trace(steps, tau))
+    assert settle.main([str(tmp_path / "sh.dat"), "--targets=0.8,-0.8,0.4,-0.4"]) == 0
+    found = figures(capsys)
+    assert found["gain_err_pct"] == pytest.approx(0.12, abs=0.002)
+    assert found["gain_err_half_pct"] == pytest.approx(0.50, abs=0.002)
+    assert found["gain_err_spread_pct"] == pytest.approx(0.40, abs=0.002)
+    assert found["settle_ns"] == pytest.approx(expected_settle(-0.8, 0.12, 16e-9), abs=0.5)
+
+
+def test_reset_phase_is_not_measured(tmp_path):
+    # an inverted clock picks the reset phases, where the output never steps
+    write(tmp_path / "sh.dat", *trace([(0.8, 0.1), (-0.8, 0.1)], [16e-9] * 2, invert=True))
+    assert settle.main([str(tmp_path / "sh.dat"), "--targets=0.8,-0.8"]) == 1
+
+
+def test_wrong_count_of_phases_fails(tmp_path):
+    write(tmp_path / "sh.dat", *trace([(0.8, 0.1), (-0.8, 0.1)], [16e-9] * 2))
+    assert settle.main([str(tmp_path / "sh.dat"), "--targets=0.8,-0.8,0.4"]) == 1
+
+
+def test_unsettled_output_reads_the_whole_phase(tmp_path, capsys):
+    time, value, clock = trace([(0.8, 0.1), (-0.8, 0.1)], [16e-9] * 2)
+    value = value + 2e-3 * np.sin(2 * np.pi * 50e6 * time) * (clock > 0.9)
+    write(tmp_path / "sh.dat", time, value, clock)
+    assert settle.main([str(tmp_path / "sh.dat"), "--targets=0.8,-0.8"]) == 0
+    assert figures(capsys)["settle_ns"] > 390
+
+
+def test_missing_file_fails(tmp_path):
+    assert settle.main([str(tmp_path / "absent.dat"), "--targets=0.8"]) == 1
+
+
+def test_garbled_input_fails():
+    assert settle.main([str(CASES / "sh_garbled.dat"), "--targets=0.8"]) == 1

@@ -1,0 +1,94 @@
+#!/usr/bin/env python3
+"""Return ratio and phase margin from a Middlebrook double-injection AC run."""
+import argparse
+import math
+import sys
+
+import numpy as np
+
+LOW_PHASE_LIMIT_DEG = 45.0
+
+
+class LoopError(Exception):
+    pass
+
+
+def read_injections(path):
+    """Rows of wrdata output for two complex vectors: f re(tv) im(tv) f re(ti) im(ti)."""
+    rows = []
+    with open(path) as handle:
+        for number, line in enumerate(handle, 1):
+            if not line.strip():
+                continue
+            fields = line.split()
+            if len(fields) != 6:
+                raise LoopError(f"{path}:{number}: expected 6 columns, found {len(fields)}")
+            try:
+                values = [float(x) for x in fields]
+            except ValueError:
+                raise LoopError(f"{path}:{number}: not a number: {line.strip()}")
+            if values[0] != values[3]:
+                raise LoopError(f"{path}:{number}: the two runs have different frequencies")
+            rows.append(values)
+    if len(rows) < 10:
+        raise LoopError(f"{path}: only {len(rows)} frequency points")
+    data = np.array(rows)
+    if not np.all(np.isfinite(data)):
+        raise LoopError(f"{path}: non-finite values")
+    freq = data[:, 0]
+    if np.any(np.diff(freq) <= 0):
+        raise LoopError(f"{path}: frequencies are not increasing")
+    tv = data[:, 1] + 1j * data[:, 2]
+    ti = data[:, 4] + 1j * data[:, 5]
+    return freq, tv, ti
+
+
+def return_ratio(tv, ti):
+    # Middlebrook: 1/(1+T) = 1/(1+Tv) + 1/(1+Ti)
+    return (tv * ti - 1.0) / (tv + ti + 2.0)
+
+
+def margin(freq, ratio):
+    """Phase margin and crossover of a return ratio T = -v_return / v_injected.
+
+    Negative feedback gives T near +|T| (phase 0) at low frequency. The phase is unwrapped
+    from the lowest frequency, so a loop that has turned past -180 deg at its crossover gives
+    a negative margin instead of a wrapped positive one.
+    """
+    magnitude = np.abs(ratio)
+    phase = np.degrees(np.unwrap(np.angle(ratio)))
+    if magnitude[0] <= 1.0:
+        raise LoopError(f"return ratio is {magnitude[0]:.3g} at {freq[0]:.3g} Hz, not above 1")
+    if abs(phase[0]) > LOW_PHASE_LIMIT_DEG:
+        raise LoopError(
+            f"low-frequency phase is {phase[0]:.1f} deg, not near 0: not a negative-feedback loop")
+    below = np.nonzero(magnitude < 1.0)[0]
+    if len(below) == 0:
+        raise LoopError("the return ratio never falls below 1")
+    k = below[0]
+    # interpolate on log frequency and log magnitude
+    x0, x1 = math.log10(freq[k - 1]), math.log10(freq[k])
+    y0, y1 = math.log10(magnitude[k - 1]), math.log10(magnitude[k])
+    share = (0.0 - y0) / (y1 - y0)
+    crossover = 10 ** (x0 + share * (x1 - x0))
+    phase_at = phase[k - 1] + share * (phase[k] - phase[k - 1])
+    return 180.0 + phase_at, crossover
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("data", help="wrdata file of the voltage- and current-injection ratios")
+    args = parser.parse_args(argv)
+    try:
+        freq, tv, ti = read_injections(args.data)
+        pm, crossover = margin(freq, return_ratio(tv, ti))
+    except (OSError, LoopError) as error:
+        print(f"loopgain: {error}", file=sys.stderr)
+        return 1
+    print(f"pm_deg = {pm:.2f}")
+    print(f"ugf_mhz = {crossover / 1e6:.4f}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

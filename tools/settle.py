@@ -1,0 +1,146 @@
+#!/usr/bin/env python3
+"""Settling time and gain error of the S/H's hold phases, from a transient wrdata file."""
+import argparse
+import sys
+
+import numpy as np
+
+
+class SettleError(Exception):
+    pass
+
+
+def read_trace(path):
+    """Rows of wrdata output for two real vectors: t vdiff t phi2."""
+    rows = []
+    with open(path) as handle:
+        for number, line in enumerate(handle, 1):
+            if not line.strip():
+                continue
+            fields = line.split()
+            if len(fields) != 4:
+                raise SettleError(f"{path}:{number}: expected 4 columns, found {len(fields)}")
+            try:
+                rows.append([float(x) for x in fields])
+            except ValueError:
+                raise SettleError(f"{path}:{number}: not a number: {line.strip()}")
+    if len(rows) < 100:
+        raise SettleError(f"{path}: only {len(rows)} time points")
+    data = np.array(rows)
+    if not np.all(np.isfinite(data)):
+        raise SettleError(f"{path}: non-finite values")
+    if np.any(np.diff(data[:, 0]) < 0):
+        raise SettleError(f"{path}: time is not increasing")
+    return data[:, 0], data[:, 1], data[:, 3]
+
+
+def crossings(time, signal, level, rising):
+    above = signal > level
+    if rising:
+        index = np.nonzero(~above[:-1] & above[1:])[0]
+    else:
+        index = np.nonzero(above[:-1] & ~above[1:])[0]
+    t0, t1 = time[index], time[index + 1]
+    v0, v1 = signal[index], signal[index + 1]
+    return t0 + (level - v0) / (v1 - v0) * (t1 - t0)
+
+
+def hold_phases(time, clock):
+    """(start, end) of each complete hold phase, at the clock's mid-level edges."""
+    low, high = clock.min(), clock.max()
+    if high - low < 0.5:
+        raise SettleError(f"the hold clock swings only {high - low:.3f} V")
+    level = 0.5 * (low + high)
+    rises = crossings(time, clock, level, True)
+    falls = crossings(time, clock, level, False)
+    phases = []
+    for start in rises:
+        later = falls[falls > start]
+        if len(later):
+            phases.append((start, later[0]))
+    return phases
+
+
+def settle(time, value, start, end, band, window):
+    """Settling time from start to the last exit from band around the mean of the window."""
+    tail = (time >= end - window) & (time <= end)
+    if np.count_nonzero(tail) < 5:
+        raise SettleError(f"fewer than 5 points in the last {window * 1e9:.0f} ns of the phase")
+    final = float(np.mean(value[tail]))
+    inside = (time >= start) & (time <= end)
+    t, v = time[inside], value[inside]
+    outside = np.abs(v - final) > band
+    if not outside.any():
+        raise SettleError(f"the output at {start * 1e9:.1f} ns never leaves the band: no step")
+    last = np.nonzero(outside)[0][-1]
+    if last == len(t) - 1:
+        return end - start, final
+    # exit between samples last and last + 1, where the error crosses the band
+    e0, e1 = abs(v[last] - final), abs(v[last + 1] - final)
+    share = (e0 - band) / (e0 - e1) if e0 != e1 else 0.0
+    exit_time = t[last] + share * (t[last + 1] - t[last])
+    return exit_time - start, final
+
+
+def measure(time, value, clock, targets, full, band, window, guard):
+    # The switches' complement clock moves one buffer delay before the hold clock's own
+    # falling edge, so the phase is read up to a guard time before that edge.
+    phases = [(start, end - guard) for start, end in hold_phases(time, clock)]
+    if len(phases) != len(targets):
+        raise SettleError(f"{len(phases)} hold phases in the trace, {len(targets)} targets given")
+    results = []
+    for (start, end), target in zip(phases, targets):
+        settling, final = settle(time, value, start, end, band, window)
+        error = (final - target) / abs(target) * 100.0
+        results.append((target, settling, final, error))
+    full_rows = [r for r in results if abs(abs(r[0]) - full) < 1e-9]
+    half_rows = [r for r in results if abs(abs(r[0]) - full) >= 1e-9]
+    if not full_rows:
+        raise SettleError(f"no target of full scale {full} V")
+    figures = {
+        "settle_ns": max(r[1] for r in full_rows) * 1e9,
+        "gain_err_pct": max(abs(r[3]) for r in full_rows),
+    }
+    if half_rows:
+        figures["settle_half_ns"] = max(r[1] for r in half_rows) * 1e9
+        figures["gain_err_half_pct"] = max(abs(r[3]) for r in half_rows)
+        spread = []
+        for half in half_rows:
+            same = [r for r in full_rows if np.sign(r[0]) == np.sign(half[0])]
+            if not same:
+                raise SettleError(f"no full-scale step of the sign of {half[0]} V")
+            spread.extend(abs(r[3] - half[3]) for r in same)
+        figures["gain_err_spread_pct"] = max(spread)
+    return figures, results
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("data", help="wrdata file of the differential output and the hold clock")
+    parser.add_argument("--targets", required=True,
+                        help="sampled differential input of each hold phase, in order (V)")
+    parser.add_argument("--full", type=float, default=0.8, help="full-scale step (V)")
+    parser.add_argument("--band", type=float, default=0.4e-3, help="settling band (V)")
+    parser.add_argument("--window", type=float, default=20e-9,
+                        help="end of the phase over which the final value is averaged (s)")
+    parser.add_argument("--guard", type=float, default=2e-9,
+                        help="time before the hold clock's falling mid-edge where the phase ends (s)")
+    args = parser.parse_args(argv)
+    try:
+        targets = [float(x) for x in args.targets.split(",")]
+        time, value, clock = read_trace(args.data)
+        figures, results = measure(time, value, clock, targets, args.full, args.band,
+                                   args.window, args.guard)
+    except (OSError, ValueError, SettleError) as error:
+        print(f"settle: {error}", file=sys.stderr)
+        return 1
+    for target, settling, final, error in results:
+        print(f"# step {target:+.3f} V: settles in {settling * 1e9:.1f} ns "
+              f"to {final:+.6f} V ({error:+.4f} %)")
+    for name, number in figures.items():
+        print(f"{name} = {number:.5g}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
