@@ -7,6 +7,8 @@ abate-skew open-loop differential gain and input offset at vcmi
 op
 let offset_mv = -1000 * v(servo)
 echo "offset_mv = $&offset_mv"
+let tail_ua = 1e6 * abs(@m.xdut.xsplit.xcore.xtail.msky130_fd_pr__pfet_01v8_lvt[id])
+echo "tail_ua = $&tail_ua"
 * saturation margins, |Vds| - |Vdsat|, the lower of each matched pair
 let m0 = 1000 * (abs(@m.xdut.xsplit.xcore.xpa1.msky130_fd_pr__pfet_01v8_lvt[vds]) - abs(@m.xdut.xsplit.xcore.xpa1.msky130_fd_pr__pfet_01v8_lvt[vdsat]))
 let m1 = 1000 * (abs(@m.xdut.xsplit.xcore.xpb1.msky130_fd_pr__pfet_01v8_lvt[vds]) - abs(@m.xdut.xsplit.xcore.xpb1.msky130_fd_pr__pfet_01v8_lvt[vdsat]))

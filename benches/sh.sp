@@ -1,4 +1,4 @@
-abate-skew flip-around S/H: +0.8 V, -0.8 V, +0.4 V and -0.4 V differential
+abate-skew flip-around S/H: 0.8 V differential steps of both signs, and half scale
 .include cells/ota.spice
 .include benches/lib/sh_switches.spice
 .include benches/lib/sh_network.spice
@@ -20,14 +20,17 @@ Xck1e ph1e_raw ph1e ph1e_b vddd 0 sh_clock
 Xck2 ph2_raw ph2 ph2b vddd 0 sh_clock
 
 * inputs: 0.9 V +- half the step, changed in the middle of each hold phase
-Vip vip_src 0 PWL(0 1.3 404n 1.3 404.5n 0.5 1008n 0.5 1008.5n 1.1 1612n 1.1 1612.5n 0.7)
-Vin vin_src 0 PWL(0 0.5 404n 0.5 404.5n 1.3 1008n 1.3 1008.5n 0.7 1612n 0.7 1612.5n 1.1)
+* +0.8, -0.8, then +0.8, -0.8, +0.4 and -0.4 each after a zero sample, so that half and
+* full scale are compared after the same previous sample
+
+Vip vip_src 0 PWL(0 1.3 404n 1.3 404.5n 0.5 1008n 0.5 1008.5n 0.9 1612n 0.9 1612.5n 1.3 2216n 1.3 2216.5n 0.9 2820n 0.9 2820.5n 0.5 3424n 0.5 3424.5n 0.9 4028n 0.9 4028.5n 1.1 4632n 1.1 4632.5n 0.9 5236n 0.9 5236.5n 0.7)
+Vin vin_src 0 PWL(0 0.5 404n 0.5 404.5n 1.3 1008n 1.3 1008.5n 0.9 1612n 0.9 1612.5n 0.5 2216n 0.5 2216.5n 0.9 2820n 0.9 2820.5n 1.3 3424n 1.3 3424.5n 0.9 4028n 0.9 4028.5n 0.7 4632n 0.7 4632.5n 0.9 5236n 0.9 5236.5n 1.1)
 Rip vip_src vip 100
 Rin vin_src vin 100
 
 .control
 save outp outn ph2 inp inn
-tran 0.1n 2420n 0 0.2n
+tran 0.1n 6050n 0 0.2n
 let vd = v(outp) - v(outn)
 let top_low = vecmin(v(inp))
 if vecmin(v(inn)) < top_low

@@ -57,15 +57,43 @@ def test_worse_polarity_in_both_orders(tmp_path, capsys, order):
 
 
 def test_half_scale_spread(tmp_path, capsys):
-    steps = [(0.8, 0.10), (-0.8, 0.12), (0.4, 0.50), (-0.4, 0.11)]
-    tau = [16e-9] * 4
+    steps = [(0, 0), (0.8, 0.10), (0, 0), (-0.8, 0.12), (0, 0), (0.4, 0.50), (0, 0), (-0.4, 0.11)]
+    tau = [16e-9] * 8
     write(tmp_path / "sh.dat", *trace(steps, tau))
-    assert settle.main([str(tmp_path / "sh.dat"), "--targets=0.8,-0.8,0.4,-0.4"]) == 0
+    assert settle.main([str(tmp_path / "sh.dat"), "--targets=0,0.8,0,-0.8,0,0.4,0,-0.4"]) == 0
     found = figures(capsys)
     assert found["gain_err_pct"] == pytest.approx(0.12, abs=0.002)
     assert found["gain_err_half_pct"] == pytest.approx(0.50, abs=0.002)
     assert found["gain_err_spread_pct"] == pytest.approx(0.40, abs=0.002)
     assert found["settle_ns"] == pytest.approx(expected_settle(-0.8, 0.12, 16e-9), abs=0.5)
+
+
+def test_half_scale_needs_the_same_previous_sample(tmp_path):
+    steps = [(0.8, 0.1), (-0.8, 0.1), (0.4, 0.1), (-0.4, 0.1)]
+    write(tmp_path / "sh.dat", *trace(steps, [16e-9] * 4))
+    assert settle.main([str(tmp_path / "sh.dat"), "--targets=0.8,-0.8,0.4,-0.4"]) == 1
+
+
+@pytest.mark.parametrize("order", [0, 1])
+def test_memory_of_the_previous_sample(tmp_path, capsys, order):
+    errors = [0.30, 0.05] if order == 0 else [0.05, 0.30]
+    steps = [(0.8, 0.0), (-0.8, errors[0]), (0, 0), (-0.8, errors[1])]
+    write(tmp_path / "sh.dat", *trace(steps, [16e-9] * 4))
+    assert settle.main([str(tmp_path / "sh.dat"), "--targets=0.8,-0.8,0,-0.8"]) == 0
+    found = figures(capsys)
+    assert found["memory_pct"] == pytest.approx(0.25, abs=0.002)
+    assert found["gain_err_pct"] == pytest.approx(0.30, abs=0.002)
+
+
+def test_rest_phases_are_skipped(tmp_path, capsys):
+    steps = [(0.0, 0.0), (0.8, 0.10), (0.0, 0.0), (-0.8, 0.20), (0.0, 0.0), (0.4, 0.15)]
+    tau = [16e-9, 16e-9, 16e-9, 30e-9, 16e-9, 16e-9]
+    time, value, clock = trace(steps, tau)
+    write(tmp_path / "sh.dat", time, value, clock)
+    assert settle.main([str(tmp_path / "sh.dat"), "--targets=0,0.8,0,-0.8,0,0.4"]) == 0
+    found = figures(capsys)
+    assert found["settle_ns"] == pytest.approx(expected_settle(-0.8, 0.20, 30e-9), abs=0.5)
+    assert found["gain_err_spread_pct"] == pytest.approx(0.05, abs=0.002)
 
 
 def test_reset_phase_is_not_measured(tmp_path):

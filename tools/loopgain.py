@@ -6,6 +6,8 @@ import sys
 
 import numpy as np
 
+from wrdata import DataError, read_columns
+
 LOW_PHASE_LIMIT_DEG = 45.0
 
 
@@ -15,27 +17,10 @@ class LoopError(Exception):
 
 def read_injections(path):
     """Rows of wrdata output for two complex vectors: f re(tv) im(tv) f re(ti) im(ti)."""
-    rows = []
-    with open(path) as handle:
-        for number, line in enumerate(handle, 1):
-            if not line.strip():
-                continue
-            fields = line.split()
-            if len(fields) != 6:
-                raise LoopError(f"{path}:{number}: expected 6 columns, found {len(fields)}")
-            try:
-                values = [float(x) for x in fields]
-            except ValueError:
-                raise LoopError(f"{path}:{number}: not a number: {line.strip()}")
-            if values[0] != values[3]:
-                raise LoopError(f"{path}:{number}: the two runs have different frequencies")
-            rows.append(values)
-    if len(rows) < 10:
-        raise LoopError(f"{path}: only {len(rows)} frequency points")
-    data = np.array(rows)
-    if not np.all(np.isfinite(data)):
-        raise LoopError(f"{path}: non-finite values")
+    data = read_columns(path, 6, 10)
     freq = data[:, 0]
+    if np.any(freq != data[:, 3]):
+        raise LoopError(f"{path}: the two runs have different frequencies")
     if np.any(np.diff(freq) <= 0):
         raise LoopError(f"{path}: frequencies are not increasing")
     tv = data[:, 1] + 1j * data[:, 2]
@@ -82,7 +67,7 @@ def main(argv=None):
     try:
         freq, tv, ti = read_injections(args.data)
         pm, crossover = margin(freq, return_ratio(tv, ti))
-    except (OSError, LoopError) as error:
+    except (OSError, DataError, LoopError) as error:
         print(f"loopgain: {error}", file=sys.stderr)
         return 1
     print(f"pm_deg = {pm:.2f}")

@@ -2,8 +2,14 @@
 """Settling time and gain error of the S/H's hold phases, from a transient wrdata file."""
 import argparse
 import sys
+from collections import namedtuple
 
 import numpy as np
+
+from wrdata import DataError, read_columns
+
+
+Step = namedtuple("Step", "target previous settling final error")
 
 
 class SettleError(Exception):
@@ -12,23 +18,7 @@ class SettleError(Exception):
 
 def read_trace(path):
     """Rows of wrdata output for two real vectors: t vdiff t phi2."""
-    rows = []
-    with open(path) as handle:
-        for number, line in enumerate(handle, 1):
-            if not line.strip():
-                continue
-            fields = line.split()
-            if len(fields) != 4:
-                raise SettleError(f"{path}:{number}: expected 4 columns, found {len(fields)}")
-            try:
-                rows.append([float(x) for x in fields])
-            except ValueError:
-                raise SettleError(f"{path}:{number}: not a number: {line.strip()}")
-    if len(rows) < 100:
-        raise SettleError(f"{path}: only {len(rows)} time points")
-    data = np.array(rows)
-    if not np.all(np.isfinite(data)):
-        raise SettleError(f"{path}: non-finite values")
+    data = read_columns(path, 4, 100)
     if np.any(np.diff(data[:, 0]) < 0):
         raise SettleError(f"{path}: time is not increasing")
     return data[:, 0], data[:, 1], data[:, 3]
@@ -89,28 +79,41 @@ def measure(time, value, clock, targets, full, band, window, guard):
     if len(phases) != len(targets):
         raise SettleError(f"{len(phases)} hold phases in the trace, {len(targets)} targets given")
     results = []
+    previous = None
     for (start, end), target in zip(phases, targets):
-        settling, final = settle(time, value, start, end, band, window)
-        error = (final - target) / abs(target) * 100.0
-        results.append((target, settling, final, error))
-    full_rows = [r for r in results if abs(abs(r[0]) - full) < 1e-9]
-    half_rows = [r for r in results if abs(abs(r[0]) - full) >= 1e-9]
+        # a zero target is a rest phase: the next step starts from a zero sample
+        if target != 0:
+            settling, final = settle(time, value, start, end, band, window)
+            error = (final - target) / abs(target) * 100.0
+            results.append(Step(target, previous, settling, final, error))
+        previous = target
+    full_rows = [r for r in results if abs(abs(r.target) - full) < 1e-9]
+    half_rows = [r for r in results if abs(abs(r.target) - full) >= 1e-9]
     if not full_rows:
         raise SettleError(f"no target of full scale {full} V")
     figures = {
-        "settle_ns": max(r[1] for r in full_rows) * 1e9,
-        "gain_err_pct": max(abs(r[3]) for r in full_rows),
+        "settle_ns": max(r.settling for r in full_rows) * 1e9,
+        "gain_err_pct": max(abs(r.error) for r in full_rows),
     }
     if half_rows:
-        figures["settle_half_ns"] = max(r[1] for r in half_rows) * 1e9
-        figures["gain_err_half_pct"] = max(abs(r[3]) for r in half_rows)
+        figures["settle_half_ns"] = max(r.settling for r in half_rows) * 1e9
+        figures["gain_err_half_pct"] = max(abs(r.error) for r in half_rows)
+        # half against full scale of the same sign after the same previous sample, so
+        # that the S/H's memory of that sample does not enter the comparison
         spread = []
         for half in half_rows:
-            same = [r for r in full_rows if np.sign(r[0]) == np.sign(half[0])]
+            same = [r for r in full_rows
+                    if np.sign(r.target) == np.sign(half.target) and r.previous == half.previous]
             if not same:
-                raise SettleError(f"no full-scale step of the sign of {half[0]} V")
-            spread.extend(abs(r[3] - half[3]) for r in same)
+                raise SettleError(f"no full-scale step of the sign of {half.target} V "
+                                  f"after the same sample as it")
+            spread.extend(abs(r.error - half.error) for r in same)
         figures["gain_err_spread_pct"] = max(spread)
+    memory = [abs(a.error - b.error) for a in results for b in results
+              if a.target == b.target and a.previous is not None and b.previous is not None
+              and a.previous != b.previous]
+    if memory:
+        figures["memory_pct"] = max(memory)
     return figures, results
 
 
@@ -118,7 +121,7 @@ def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("data", help="wrdata file of the differential output and the hold clock")
     parser.add_argument("--targets", required=True,
-                        help="sampled differential input of each hold phase, in order (V)")
+                        help="sampled differential input of each hold phase, in order, 0 for a rest (V)")
     parser.add_argument("--full", type=float, default=0.8, help="full-scale step (V)")
     parser.add_argument("--band", type=float, default=0.4e-3, help="settling band (V)")
     parser.add_argument("--window", type=float, default=20e-9,
@@ -131,12 +134,13 @@ def main(argv=None):
         time, value, clock = read_trace(args.data)
         figures, results = measure(time, value, clock, targets, args.full, args.band,
                                    args.window, args.guard)
-    except (OSError, ValueError, SettleError) as error:
+    except (OSError, ValueError, DataError, SettleError) as error:
         print(f"settle: {error}", file=sys.stderr)
         return 1
-    for target, settling, final, error in results:
-        print(f"# step {target:+.3f} V: settles in {settling * 1e9:.1f} ns "
-              f"to {final:+.6f} V ({error:+.4f} %)")
+    for step in results:
+        after = "the start" if step.previous is None else f"a {step.previous:+.1f} V sample"
+        print(f"# step {step.target:+.3f} V after {after}: settles in "
+              f"{step.settling * 1e9:.1f} ns to {step.final:+.6f} V ({step.error:+.4f} %)")
     for name, number in figures.items():
         print(f"{name} = {number:.5g}")
     return 0
