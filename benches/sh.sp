@@ -22,7 +22,6 @@ Xck2 ph2_raw ph2 ph2b vddd 0 sh_clock
 * inputs: 0.9 V +- half the step, changed in the middle of each hold phase
 * +0.8, -0.8, then +0.8, -0.8, +0.4 and -0.4 each after a zero sample, so that half and
 * full scale are compared after the same previous sample
-
 Vip vip_src 0 PWL(0 1.3 404n 1.3 404.5n 0.5 1008n 0.5 1008.5n 0.9 1612n 0.9 1612.5n 1.3 2216n 1.3 2216.5n 0.9 2820n 0.9 2820.5n 0.5 3424n 0.5 3424.5n 0.9 4028n 0.9 4028.5n 1.1 4632n 1.1 4632.5n 0.9 5236n 0.9 5236.5n 0.7)
 Vin vin_src 0 PWL(0 0.5 404n 0.5 404.5n 1.3 1008n 1.3 1008.5n 0.9 1612n 0.9 1612.5n 0.5 2216n 0.5 2216.5n 0.9 2820n 0.9 2820.5n 1.3 3424n 1.3 3424.5n 0.9 4028n 0.9 4028.5n 0.7 4632n 0.7 4632.5n 0.9 5236n 0.9 5236.5n 1.1)
 Rip vip_src vip 100

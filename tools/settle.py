@@ -3,6 +3,7 @@
 import argparse
 import sys
 from collections import namedtuple
+from itertools import combinations
 
 import numpy as np
 
@@ -109,7 +110,7 @@ def measure(time, value, clock, targets, full, band, window, guard):
                                   f"after the same sample as it")
             spread.extend(abs(r.error - half.error) for r in same)
         figures["gain_err_spread_pct"] = max(spread)
-    memory = [abs(a.error - b.error) for a in results for b in results
+    memory = [abs(a.error - b.error) for a, b in combinations(results, 2)
               if a.target == b.target and a.previous is not None and b.previous is not None
               and a.previous != b.previous]
     if memory:
