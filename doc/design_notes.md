@@ -64,7 +64,7 @@ Currents and gm/Id are at tt; margins (Vds - Vdsat) are from the `ol` bench at s
   CM transconductance (about 150 uS, from the CM crossover of 4.9 MHz at tt). The tail's current moves with its Vsd, from 54.6 uA
   at ss_cold to 63.3 uA at ff_hot (`ol`, `tail_ua`), so the error reaches 9.0 mV at ss_cold and 8.7 mV at ff_hot
   against the 10 mV limit of the `startup` row.
-- **Memory of the previous sample.** A -0.8 V step after a +0.8 V sample settles 0.071 % away
+- **Memory of the previous sample.** A -0.8 V step after a +0.8 V sample settles 0.072 % away
   from the same step after a zero sample (`sh`, figure `memory_pct`, tt). The likely cause,
   not yet confirmed by a run of its own, is that the first stage's outputs keep part of the
   previous hold through the reset phase (by our estimate they relax through the Miller
