@@ -6,7 +6,7 @@ abate-skew common-mode loop in hold, broken at o1 by double injection in common 
 .include benches/lib/hold_loop.spice
 
 * the network's outputs are the OTA's own here
-Xdut vdd 0 ibias vocm inp inn loadp loadn o1p o1n o1p_s2 o1n_s2 ota_split
+Xdut vdd vdd 0 ibias vocm inp inn loadp loadn o1p o1n o1p_s2 o1n_s2 ota_split
 
 * injections, in phase on the two sides: forward into the second stage, return from the core
 Vinjp o1p_s2 o1p dc 0 ac 1
@@ -18,10 +18,10 @@ Iinjn 0 o1n_s2 dc 0 ac 0
 op
 let vin_cm_mv = 500 * (v(inp) + v(inn))
 let vout_cm_mv = 500 * (v(loadp) + v(loadn))
-let sat_tail_mv = 1000 * (abs(@m.xdut.xcore.xtail.msky130_fd_pr__pfet_01v8_lvt[vds]) - abs(@m.xdut.xcore.xtail.msky130_fd_pr__pfet_01v8_lvt[vdsat]))
+let tail_vsd_mv = 1000 * (v(vdd) - v(xdut.xcore.tail))
 echo "vin_cm_mv = $&vin_cm_mv"
 echo "vout_cm_mv = $&vout_cm_mv"
-echo "sat_tail_mv = $&sat_tail_mv"
+echo "tail_vsd_mv = $&tail_vsd_mv"
 ac dec 40 1e3 1e10
 let tv = -(v(o1p) + v(o1n)) / (v(o1p_s2) + v(o1n_s2))
 alter @vinjp[acmag] = 0

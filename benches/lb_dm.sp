@@ -16,9 +16,9 @@ Iinjn 0 loadn dc 0 ac 0 180
 .control
 op
 let vin_cm_mv = 500 * (v(inp) + v(inn))
-let sat_tail_mv = 1000 * (abs(@m.xdut.xsplit.xcore.xtail.msky130_fd_pr__pfet_01v8_lvt[vds]) - abs(@m.xdut.xsplit.xcore.xtail.msky130_fd_pr__pfet_01v8_lvt[vdsat]))
+let tail_vsd_mv = 1000 * (v(vdd) - v(xdut.xsplit.xcore.tail))
 echo "vin_cm_mv = $&vin_cm_mv"
-echo "sat_tail_mv = $&sat_tail_mv"
+echo "tail_vsd_mv = $&tail_vsd_mv"
 ac dec 40 1e3 1e10
 let tv = -(v(outp) - v(outn)) / (v(loadp) - v(loadn))
 alter @vinjp[acmag] = 0

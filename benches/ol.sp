@@ -7,49 +7,45 @@ abate-skew open-loop differential gain and input offset at vcmi
 op
 let offset_mv = -1000 * v(servo)
 echo "offset_mv = $&offset_mv"
-let tail_ua = 1e6 * abs(@m.xdut.xsplit.xcore.xtail.msky130_fd_pr__pfet_01v8_lvt[id])
+let tail_ua = 1e6 * abs(i(vcore))
 echo "tail_ua = $&tail_ua"
-* saturation margins, |Vds| - |Vdsat|, the lower of each matched pair
-let m0 = 1000 * (abs(@m.xdut.xsplit.xcore.xpa1.msky130_fd_pr__pfet_01v8_lvt[vds]) - abs(@m.xdut.xsplit.xcore.xpa1.msky130_fd_pr__pfet_01v8_lvt[vdsat]))
-let m1 = 1000 * (abs(@m.xdut.xsplit.xcore.xpb1.msky130_fd_pr__pfet_01v8_lvt[vds]) - abs(@m.xdut.xsplit.xcore.xpb1.msky130_fd_pr__pfet_01v8_lvt[vdsat]))
-let sat_pair_mv = m0
-if m1 < m0
-  let sat_pair_mv = m1
+* core headroom from its nets, since extraction renumbers its devices
+let tail_vsd_mv = 1000 * (v(vdd) - v(xdut.xcore.tail))
+let o1_high = v(o1p)
+let o1_low = v(o1n)
+if v(o1n) > v(o1p)
+  let o1_high = v(o1n)
+  let o1_low = v(o1p)
 end
-echo "sat_pair_mv = $&sat_pair_mv"
-let m0 = 1000 * (abs(@m.xdut.xsplit.xcore.xtail.msky130_fd_pr__pfet_01v8_lvt[vds]) - abs(@m.xdut.xsplit.xcore.xtail.msky130_fd_pr__pfet_01v8_lvt[vdsat]))
-let sat_tail_mv = m0
-echo "sat_tail_mv = $&sat_tail_mv"
-let m0 = 1000 * (abs(@m.xdut.xsplit.xcore.xna1.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xdut.xsplit.xcore.xna1.msky130_fd_pr__nfet_01v8[vdsat]))
-let m1 = 1000 * (abs(@m.xdut.xsplit.xcore.xnb1.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xdut.xsplit.xcore.xnb1.msky130_fd_pr__nfet_01v8[vdsat]))
-let sat_load_mv = m0
-if m1 < m0
-  let sat_load_mv = m1
-end
-echo "sat_load_mv = $&sat_load_mv"
-let m0 = 1000 * (abs(@m.xdut.xsplit.xstage2.xdrivep.msky130_fd_pr__nfet_01v8_lvt[vds]) - abs(@m.xdut.xsplit.xstage2.xdrivep.msky130_fd_pr__nfet_01v8_lvt[vdsat]))
-let m1 = 1000 * (abs(@m.xdut.xsplit.xstage2.xdriven.msky130_fd_pr__nfet_01v8_lvt[vds]) - abs(@m.xdut.xsplit.xstage2.xdriven.msky130_fd_pr__nfet_01v8_lvt[vdsat]))
+let pair_vsd_mv = 1000 * (v(xdut.xcore.tail) - o1_high)
+let load_vds_mv = 1000 * o1_low
+echo "tail_vsd_mv = $&tail_vsd_mv"
+echo "pair_vsd_mv = $&pair_vsd_mv"
+echo "load_vds_mv = $&load_vds_mv"
+* saturation margins of the other blocks, |Vds| - |Vdsat|, the lower of each matched pair
+let m0 = 1000 * (abs(@m.xdut.xstage2.xdrivep.msky130_fd_pr__nfet_01v8_lvt[vds]) - abs(@m.xdut.xstage2.xdrivep.msky130_fd_pr__nfet_01v8_lvt[vdsat]))
+let m1 = 1000 * (abs(@m.xdut.xstage2.xdriven.msky130_fd_pr__nfet_01v8_lvt[vds]) - abs(@m.xdut.xstage2.xdriven.msky130_fd_pr__nfet_01v8_lvt[vdsat]))
 let sat_m6_mv = m0
 if m1 < m0
   let sat_m6_mv = m1
 end
 echo "sat_m6_mv = $&sat_m6_mv"
-let m0 = 1000 * (abs(@m.xdut.xsplit.xstage2.xsourcep.msky130_fd_pr__pfet_01v8_lvt[vds]) - abs(@m.xdut.xsplit.xstage2.xsourcep.msky130_fd_pr__pfet_01v8_lvt[vdsat]))
-let m1 = 1000 * (abs(@m.xdut.xsplit.xstage2.xsourcen.msky130_fd_pr__pfet_01v8_lvt[vds]) - abs(@m.xdut.xsplit.xstage2.xsourcen.msky130_fd_pr__pfet_01v8_lvt[vdsat]))
+let m0 = 1000 * (abs(@m.xdut.xstage2.xsourcep1.msky130_fd_pr__pfet_01v8_lvt[vds]) - abs(@m.xdut.xstage2.xsourcep1.msky130_fd_pr__pfet_01v8_lvt[vdsat]))
+let m1 = 1000 * (abs(@m.xdut.xstage2.xsourcen1.msky130_fd_pr__pfet_01v8_lvt[vds]) - abs(@m.xdut.xstage2.xsourcen1.msky130_fd_pr__pfet_01v8_lvt[vdsat]))
 let sat_m7_mv = m0
 if m1 < m0
   let sat_m7_mv = m1
 end
 echo "sat_m7_mv = $&sat_m7_mv"
-let m0 = 1000 * (abs(@m.xdut.xsplit.xcmfb.xms.msky130_fd_pr__nfet_01v8_lvt[vds]) - abs(@m.xdut.xsplit.xcmfb.xms.msky130_fd_pr__nfet_01v8_lvt[vdsat]))
-let m1 = 1000 * (abs(@m.xdut.xsplit.xcmfb.xmr.msky130_fd_pr__nfet_01v8_lvt[vds]) - abs(@m.xdut.xsplit.xcmfb.xmr.msky130_fd_pr__nfet_01v8_lvt[vdsat]))
+let m0 = 1000 * (abs(@m.xdut.xcmfb.xms.msky130_fd_pr__nfet_01v8_lvt[vds]) - abs(@m.xdut.xcmfb.xms.msky130_fd_pr__nfet_01v8_lvt[vdsat]))
+let m1 = 1000 * (abs(@m.xdut.xcmfb.xmr.msky130_fd_pr__nfet_01v8_lvt[vds]) - abs(@m.xdut.xcmfb.xmr.msky130_fd_pr__nfet_01v8_lvt[vdsat]))
 let sat_err_mv = m0
 if m1 < m0
   let sat_err_mv = m1
 end
 echo "sat_err_mv = $&sat_err_mv"
-let m0 = 1000 * (abs(@m.xdut.xsplit.xcmfb.xts1.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xdut.xsplit.xcmfb.xts1.msky130_fd_pr__nfet_01v8[vdsat]))
-let m1 = 1000 * (abs(@m.xdut.xsplit.xcmfb.xtr1.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xdut.xsplit.xcmfb.xtr1.msky130_fd_pr__nfet_01v8[vdsat]))
+let m0 = 1000 * (abs(@m.xdut.xcmfb.xts1.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xdut.xcmfb.xts1.msky130_fd_pr__nfet_01v8[vdsat]))
+let m1 = 1000 * (abs(@m.xdut.xcmfb.xtr1.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xdut.xcmfb.xtr1.msky130_fd_pr__nfet_01v8[vdsat]))
 let sat_err_tail_mv = m0
 if m1 < m0
   let sat_err_tail_mv = m1

@@ -1,10 +1,11 @@
 * abate-skew top: the four blocks and the estimated wire loads between them
 
 * o1p and o1n come out on two pins each, core side and stage-2 side, for the CM loop-break
-* bench: every common-mode path (the CMFB and the one back through the sampling caps) passes there
-.subckt ota_split vdd vss ibias vocm inp inn outp outn o1p o1n o1p_stage2 o1n_stage2
+* bench: every common-mode path (the CMFB and the one back through the sampling caps) passes there.
+* The core has its own supply pin, so that a bench can read the tail current.
+.subckt ota_split vdd vdd_core vss ibias vocm inp inn outp outn o1p o1n o1p_stage2 o1n_stage2
 Xbias vdd vss ibias vbn vbp ota_bias
-Xcore vdd vss inp inn o1p o1n vbp vcmfb ota_core
+Xcore vdd_core vss inp inn o1p o1n vbp vcmfb ota_core
 Xstage2 vdd vss o1p_stage2 o1n_stage2 outp outn vbp ota_stage2
 Xcmfb vdd vss outp outn vocm vcmfb vbn ota_cmfb
 
@@ -23,5 +24,5 @@ Cw_inn inn vss 10f
 .ends ota_split
 
 .subckt ota vdd vss ibias vocm inp inn outp outn
-Xsplit vdd vss ibias vocm inp inn outp outn o1p o1n o1p o1n ota_split
+Xsplit vdd vdd vss ibias vocm inp inn outp outn o1p o1n o1p o1n ota_split
 .ends ota
