@@ -22,13 +22,13 @@ let tail_vsd_mv = 1000 * (v(vdd) - v(xdut.xcore.tail))
 echo "vin_cm_mv = $&vin_cm_mv"
 echo "vout_cm_mv = $&vout_cm_mv"
 echo "tail_vsd_mv = $&tail_vsd_mv"
-ac dec 40 1e3 1e10
+ac dec 40 1 1e10
 let tv = -(v(o1p) + v(o1n)) / (v(o1p_s2) + v(o1n_s2))
 alter @vinjp[acmag] = 0
 alter @vinjn[acmag] = 0
 alter @iinjp[acmag] = 1
 alter @iinjn[acmag] = 1
-ac dec 40 1e3 1e10
+ac dec 40 1 1e10
 let iret = -(i(vinjp) + i(vinjn))
 let ti = -iret / (2 + iret)
 wrdata loop.dat ac1.tv ti

@@ -19,13 +19,13 @@ let vin_cm_mv = 500 * (v(inp) + v(inn))
 let tail_vsd_mv = 1000 * (v(vdd) - v(xdut.xsplit.xcore.tail))
 echo "vin_cm_mv = $&vin_cm_mv"
 echo "tail_vsd_mv = $&tail_vsd_mv"
-ac dec 40 1e3 1e10
+ac dec 40 1 1e10
 let tv = -(v(outp) - v(outn)) / (v(loadp) - v(loadn))
 alter @vinjp[acmag] = 0
 alter @vinjn[acmag] = 0
 alter @iinjp[acmag] = 1
 alter @iinjn[acmag] = 1
-ac dec 40 1e3 1e10
+ac dec 40 1 1e10
 let iret = -(i(vinjp) - i(vinjn))
 let ti = -iret / (2 + iret)
 wrdata loop.dat ac1.tv ti

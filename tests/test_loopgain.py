@@ -80,6 +80,43 @@ def test_positive_feedback_fails(tmp_path):
     assert loopgain.main([str(tmp_path / "loop.dat")]) == 1
 
 
+START_BELOW_POLE = 1e3 / math.tan(math.radians(60))
+
+
+def test_sweep_starting_past_a_dominant_pole(tmp_path, capsys):
+    # the sweep starts where the dominant pole has already taken 60 deg
+    freq = np.logspace(3, 10, 351)
+    ratio = known_loop(freq, fp1=START_BELOW_POLE, fp2=1.4e6)
+    assert np.degrees(np.angle(ratio[0])) == pytest.approx(-60, abs=0.5)
+    tv, ti = injections(ratio, 0.3 + 0.2j)
+    write(tmp_path / "loop.dat", freq, tv, ti)
+    assert loopgain.main([str(tmp_path / "loop.dat")]) == 0
+    printed = dict(re.findall(r"(\w+) = (\S+)", capsys.readouterr().out))
+    margin, crossover = known_margin(fp1=START_BELOW_POLE, fp2=1.4e6)
+    assert float(printed["pm_deg"]) == pytest.approx(margin, abs=0.3)
+    assert float(printed["ugf_mhz"]) * 1e6 == pytest.approx(crossover, rel=0.01)
+
+
+def test_positive_feedback_past_a_dominant_pole_fails(tmp_path):
+    # the same loop with its sign turned reads 120 deg at the sweep's start
+    freq = np.logspace(3, 10, 351)
+    ratio = -known_loop(freq, fp1=START_BELOW_POLE, fp2=1.4e6)
+    tv, ti = injections(ratio, 0.3)
+    write(tmp_path / "loop.dat", freq, tv, ti)
+    assert loopgain.main([str(tmp_path / "loop.dat")]) == 1
+
+
+def test_right_half_plane_pole_fails(tmp_path):
+    # only 30 deg of phase lead at the sweep's start, which the DC phase check alone would pass
+    freq = np.logspace(3, 10, 351)
+    unstable = 1e3 / math.tan(math.radians(30))
+    ratio = known_loop(freq, fp2=1.4e6) * (1 + 1j * freq / 1e3) / (1 - 1j * freq / unstable)
+    assert np.degrees(np.angle(ratio[0])) == pytest.approx(30, abs=0.5)
+    tv, ti = injections(ratio, 0.3)
+    write(tmp_path / "loop.dat", freq, tv, ti)
+    assert loopgain.main([str(tmp_path / "loop.dat")]) == 1
+
+
 def test_loop_without_gain_fails(tmp_path):
     freq = np.logspace(0, 10, 501)
     ratio = known_loop(freq, fp2=1.4e6) / 2000

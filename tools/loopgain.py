@@ -9,6 +9,8 @@ import numpy as np
 from wrdata import DataError, read_columns
 
 LOW_PHASE_LIMIT_DEG = 45.0
+# a fitted pole this far (in f/fp at the first point) into the right half plane is real
+RIGHT_HALF_PLANE_SHARE = 0.05
 
 
 class LoopError(Exception):
@@ -33,20 +35,38 @@ def return_ratio(tv, ti):
     return (tv * ti - 1.0) / (tv + ti + 2.0)
 
 
+def dc_phase(freq, ratio):
+    """Phase at DC of a return ratio, from a one-pole fit T0 / (1 + j f / fp) to its first two points.
+
+    A sweep that starts at or above a dominant pole reads a phase far from 0 there even for
+    negative feedback. The fit takes that pole out, so negative feedback gives a DC phase near
+    0 and positive feedback one near 180 deg.
+    """
+    (f1, f2), (t1, t2) = freq[:2], ratio[:2]
+    slope = (t1 - t2) / (1j * (t2 * f2 - t1 * f1))
+    inverse_pole = slope.real
+    if inverse_pole * f1 < -RIGHT_HALF_PLANE_SHARE:
+        raise LoopError(f"the return ratio has a right-half-plane pole near {-1 / inverse_pole:.3g} Hz")
+    inverse_pole = max(inverse_pole, 0.0)
+    return math.degrees(np.angle(t1 * (1 + 1j * f1 * inverse_pole)))
+
+
 def margin(freq, ratio):
     """Phase margin and crossover of a return ratio T = -v_return / v_injected.
 
-    Negative feedback gives T near +|T| (phase 0) at low frequency. The phase is unwrapped
-    from the lowest frequency, so a loop that has turned past -180 deg at its crossover gives
-    a negative margin instead of a wrapped positive one.
+    Negative feedback gives T near +|T| (phase 0) at DC. The phase is unwrapped from the
+    lowest frequency, so a loop that has turned past -180 deg at its crossover gives a negative
+    margin instead of a wrapped positive one.
     """
     magnitude = np.abs(ratio)
     phase = np.degrees(np.unwrap(np.angle(ratio)))
     if magnitude[0] <= 1.0:
         raise LoopError(f"return ratio is {magnitude[0]:.3g} at {freq[0]:.3g} Hz, not above 1")
-    if abs(phase[0]) > LOW_PHASE_LIMIT_DEG:
+    start = dc_phase(freq, ratio)
+    if abs(start) > LOW_PHASE_LIMIT_DEG:
         raise LoopError(
-            f"low-frequency phase is {phase[0]:.1f} deg, not near 0: not a negative-feedback loop")
+            f"DC phase is {start:.1f} deg ({phase[0]:.1f} deg at {freq[0]:.3g} Hz), not near 0: "
+            "not a negative-feedback loop")
     below = np.nonzero(magnitude < 1.0)[0]
     if len(below) == 0:
         raise LoopError("the return ratio never falls below 1")

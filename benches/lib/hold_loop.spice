@@ -13,8 +13,11 @@ Xck2 ph2_raw ph2 ph2b vddd 0 sh_clock
 Vin vcm_src 0 {vocm}
 Rin vcm_src vcm_in 100
 
-* bench-only DC path for the floating top plates (pole near 10 Hz, below the 1 kHz sweep start)
-* At ff_hot, leakage held the top plates near 0.22 V against 1 Tohm, so 10 Gohm is used.
-Rtp inp vcmi 10G
-Rtn inn vcmi 10G
+* bench-only DC path for the floating top plates
+* An inductor holds each plate at vcmi at DC, whatever the leakage of the off switches, and is
+* open above its 0.1 Hz resonance with the plate, three decades below the 1 Hz sweep start.
+* A resistor cannot do both: 10 Gohm puts its pole near 10 Hz, and 1 Tohm let leakage pull
+* the plates 0.38 V low at ff_hot.
+Ltp inp vcmi 1e12
+Ltn inn vcmi 1e12
 
