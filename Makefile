@@ -1,7 +1,7 @@
 SIGNOFF ?= signoff
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all deps sim check test signoff icmr ron clean
+.PHONY: all deps sim check test signoff icmr ron crossings clean
 
 all: check
 
@@ -32,6 +32,12 @@ icmr: deps
 ron: deps
 	$(SIGNOFF) sim signoff/ota.toml ron --corner ss_cold
 	$(SIGNOFF) sim signoff/ota.toml ron --corner ss_hot
+
+# each block's shortest benches once at the crossings of the ranges, outside CI
+CROSSINGS := ff_lv_cold,ff_lv_hot,ss_hv_cold,ss_hv_hot,sf_lv_cold,sf_lv_hot,sf_hv_cold,sf_hv_hot,fs_lv_cold,fs_lv_hot,fs_hv_cold,fs_hv_hot,ss_rc_low,ff_rc_high
+crossings: deps
+	$(SIGNOFF) sim crossings/ota.toml ol lb_dm lb_cm sh startup --corner $(CROSSINGS) --samples 0 --out build/crossings
+	@echo "table: build/crossings/spec/table.md"
 
 clean:
 	rm -rf build
