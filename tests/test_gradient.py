@@ -1,5 +1,6 @@
 import re
 import shutil
+import subprocess
 
 import pytest
 
@@ -53,7 +54,6 @@ def offsets(tmp_path_factory):
     binary = shutil.which("ngspice")
     if binary is None:
         pytest.fail("ngspice is not on PATH")
-    import subprocess
     deck = (CASES / "row_offset.sp").read_text().replace("* KIT", kit_header())
     found = {}
     runs = [(None, None)] + [(case, d) for case in ROWS for d in gradient.DIRECTIONS]
@@ -248,3 +248,29 @@ def test_unmatched_layout_net_fails(tmp_path, capsys):
         '"vg" 800 0 "o1p" 400 23200,916', '"a_5_5#" 800 0 "a_6_6#" 400 23200,916', 1))
     assert run_main(tmp_path, ext, CASES / "row.spice") == 1
     assert "layout nets not found in the netlist: a_6_6#" in capsys.readouterr().err
+
+
+# the grad bench's own refusals
+
+@pytest.fixture
+def bench():
+    import importlib.util
+    spec = importlib.util.spec_from_file_location("grad", CASES.parent.parent / "benches" / "grad.py")
+    module = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(module)
+    return module
+
+
+def test_bench_needs_signoff(bench, monkeypatch, capsys):
+    for name in ("SIGNOFF_DIR", "SIGNOFF_HEADER", "SIGNOFF_NETLIST"):
+        monkeypatch.delenv(name, raising=False)
+    assert bench.main([]) == 1
+    assert "SIGNOFF_DIR is not set" in capsys.readouterr().err
+
+
+def test_bench_needs_every_block(bench, tmp_path, monkeypatch, capsys):
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    monkeypatch.setenv("SIGNOFF_HEADER", str(tmp_path / "header.spice"))
+    monkeypatch.setenv("SIGNOFF_NETLIST", str(CASES.parent.parent / "cells" / "ota_core.spice"))
+    assert bench.main(["--ext", str(CASES / "row_abba.ext")]) == 1
+    assert "does not define ota_bias, ota_stage2, ota_cmfb" in capsys.readouterr().err

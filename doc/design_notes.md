@@ -57,6 +57,34 @@ nfet_01v8_lvt alone (2/0.15): 1.07 kohm at ss_cold and 1.39 kohm at ss_hot at 0.
 
 Currents and gm/Id are at tt; margins (Vds - Vdsat) are from the `ol` bench at ss_cold.
 
+## Gradient
+
+The `grad` bench applies a linear threshold gradient of 0.5 mV/um to the fingers of the pair
+and of the loads (every device of `ota_core` whose gate is on inp, inn or vcmfb) and reports
+how far the input offset moves. `tools/gradient.py` reads each finger's position from the
+flattened Magic extraction of the drawn core (`build/layout/ota_core.ext`). A finger's
+position is the centre of its gate, taken from the gate's lower-left corner and its l and w
+in the `device` line, with the generators' vertical poly, in the length unit of the file's
+`scale` line. The gradient is taken about x0 (or y0), the centroid of those fingers, so each
+finger gets dVt = g (x - x0).
+
+The extracted netlist that signoff writes does not keep the layout's device order, so we
+match the two files by model and terminal nets. Fingers with the same model, gate, pair of
+diffusion nets and body are parallel, and only their set of positions matters, so a group's
+positions are handed to that group's devices in the netlist in any order. A layout net that
+has no label (the tail, for example) is named from the devices around it when they all
+agree. A group whose count differs between the two files, a net or a finger that cannot be
+matched, or a finger whose size differs by more than 1 % stops the tool with a message.
+
+Each chosen finger's gate is moved behind its own DC source. A positive dVt raises |Vt| of
+either type, so the internal gate of an nfet sits dVt below its gate net and that of a pfet
+sits dVt above. The bench runs the open-loop fixture of `ol` (its DC servo nulls the
+differential output) once on the netlist as it is and once for each of +x, -x, +y and -y.
+It prints each direction's shift against the first run and the worst magnitude as
+`shift_mv`. For an ABBA row the first-order shifts cancel and only a small second-order
+residue is left, the same for +x and -x. Grouped fingers (the layout fault) move the offset
+by the distance between the two sides' centroids times g.
+
 ## Behaviour worth knowing
 
 - **Output common mode.** The CMFB sets the load current, so the output CM sits off `vocm` by
