@@ -309,14 +309,14 @@ def place(layout, netlist):
         raise GradientError("device groups differ:\n  " + "\n  ".join(problems))
 
     for key, group in written.items():
-        spots = sorted((finger.x, finger.y, finger) for finger in drawn[key])
-        for finger, (x, y, source) in zip(group, spots):
+        spots = sorted(drawn[key], key=lambda finger: (finger.x, finger.y))
+        for finger, source in zip(group, spots):
             for size, drawn_size in ((finger.width, source.width), (finger.length, source.length)):
                 if abs(drawn_size - size) > SIZE_TOLERANCE * size:
                     raise GradientError(f"{finger.where}: {finger.name} is {finger.width}/"
                                         f"{finger.length} um, drawn {source.width:.4g}/"
                                         f"{source.length:.4g} um at {source.where}")
-            finger.x, finger.y = x, y
+            finger.x, finger.y = source.x, source.y
     return netlist
 
 
