@@ -1,7 +1,10 @@
 SIGNOFF ?= signoff
+PDK_ROOT ?= /opt/pdk
+MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+PYTHON_EXE ?= /opt/eda/bin/python3
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all deps sim check test signoff icmr ron clean
+.PHONY: all deps sim check test signoff layout layout-png icmr ron clean
 
 all: check
 
@@ -18,11 +21,24 @@ check: test signoff
 test: deps
 	python3 -m pytest -q tests
 
-signoff: deps
+signoff: deps layout
 	@set -e; for config in $(CONFIGS); do \
 		echo "== signoff run $$config"; \
 		$(SIGNOFF) run $$config; \
 	done
+
+# the drawn core, and a flat extraction that keeps the real net names for the gradient tool
+layout:
+	mkdir -p build/layout
+	$(MAGIC) layout/ota_core.tcl
+	cd build/layout && rm -f ota_core.ext ota_core_flat.ext && printf '%s\n' \
+		'gds read ota_core.gds' 'load ota_core' 'flatten ota_core_flat' 'load ota_core_flat' \
+		'extract do local' 'extract all' 'quit -noprompt' > extract_flat.tcl && \
+		$(MAGIC) extract_flat.tcl && mv ota_core_flat.ext ota_core.ext
+
+# picture of the drawn core for the documents
+layout-png: layout
+	$(PYTHON_EXE) layout/plot_layout.py build/layout/ota_core.gds doc/ota_core_layout.png
 
 # input window of the pair types at 1.62 V, ss, -40 C
 icmr: deps

@@ -1,5 +1,8 @@
 abate-skew open-loop differential gain and input offset at vcmi
 .include cells/ota.spice
+.include cells/ota_bias.spice
+.include cells/ota_stage2.spice
+.include cells/ota_cmfb.spice
 .include benches/lib/supplies.spice
 .include benches/lib/ol_fixture.spice
 

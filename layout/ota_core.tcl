@@ -1,0 +1,380 @@
+# ota_core in batch Magic, from the kit's device generators
+
+# device sizes (um)
+set pair_w 25
+set pair_l 1.5
+set load_w 7.5
+set load_l 4
+set tail_w 4
+set tail_l 1
+set tail_units 30
+
+# finger order, left to right (D is a dummy)
+set pair_order {D A B B A A B B A D}
+set load_order {D A B B A A B B A D}
+
+set gds_out build/layout/ota_core.gds
+
+# nets of each finger kind: gate, drain, source
+set pair_nets {A {inp o1p tail} B {inn o1n tail} D {vdd}}
+set load_nets {A {vcmfb o1p vss} B {vcmfb o1n vss} D {vss}}
+set tail_nets {T {vbp tail vdd}}
+
+# routing
+set stub_w 0.6
+set bar_h 0.6
+set bar_gap 0.4
+set bar_space 0.4
+
+# geometry helpers
+
+proc on_grid {value} {
+    return [format %.3f [expr {round($value / 0.005) * 0.005}]]
+}
+
+proc setbox {x0 y0 x1 y1} {
+    box values [on_grid $x0]um [on_grid $y0]um [on_grid $x1]um [on_grid $y1]um
+}
+
+proc rect {layer x0 y0 x1 y1} {
+    setbox $x0 $y0 $x1 $y1
+    paint $layer
+}
+
+proc via1 {x0 y0 x1 y1} {
+    setbox $x0 $y0 $x1 $y1
+    sky130::via1_draw
+}
+
+proc via2 {x0 y0 x1 y1} {
+    setbox $x0 $y0 $x1 $y1
+    sky130::via2_draw
+}
+
+proc bbox_um {layers} {
+    box values -1000um -1000um 1000um 1000um
+    select clear
+    select area $layers
+    set b [select bbox]
+    select clear
+    set result {}
+    foreach v $b {lappend result [expr {$v * 0.005}]}
+    return $result
+}
+
+# Make one finger and read back where the generator put its diffusion and gate pads.
+proc make_finger {kind w l} {
+    set cell [magic::gencell_makecell sky130::sky130_fd_pr__$kind w $w l $l nf 1 m 1 \
+        guard 0 topc 1 botc 1]
+    load $cell
+    if {[string match nfet* $kind]} {
+        set diff [bbox_um ndiff,ndiffc,nmos]
+    } else {
+        set diff [bbox_um pdiff,pdiffc,pmos,pmoslvt]
+    }
+    set metal [bbox_um metal1]
+    lassign $diff dx0 dy0 dx1 dy1
+    set center_x [expr {($dx0 + $dx1) / 2.0}]
+    set center_y [expr {($dy0 + $dy1) / 2.0}]
+    # abutted fingers share the 0.29 um diffusion beyond each gate
+    set pitch [expr {$dx1 - $dx0 - 0.29}]
+    return [dict create cell $cell w $w l $l pitch $pitch \
+        center_x $center_x center_y $center_y \
+        pad_top [expr {[lindex $metal 3] - $center_y}]]
+}
+
+# Net of every shared diffusion in a row of abutted single fingers. Neighbours of two
+# kinds meet on the source, a run of one kind alternates drain and source from there,
+# and an end dummy takes the net of the diffusion that it shares on both sides.
+proc diffusion_nets {row order nets} {
+    set n [llength $order]
+    for {set j 0} {$j <= $n} {incr j} {set side($j) ""}
+    for {set i 1} {$i < $n} {incr i} {
+        set left [lindex $order [expr {$i - 1}]]
+        set right [lindex $order $i]
+        if {$left ne "D" && $right ne "D" && $left ne $right} {set side($i) S}
+    }
+    set seeded 0
+    for {set pass 0} {$pass <= 2 * $n + 2} {incr pass} {
+        set changed 0
+        for {set i 0} {$i < $n} {incr i} {
+            if {[lindex $order $i] eq "D"} continue
+            set j [expr {$i + 1}]
+            if {$side($i) ne "" && $side($i) eq $side($j)} {
+                error "$row row: finger $i has $side($i) on both sides"
+            }
+            foreach {a b} [list $i $j $j $i] {
+                if {$side($a) ne "" && $side($b) eq ""} {
+                    set side($b) [expr {$side($a) eq "S" ? "D" : "S"}]
+                    set changed 1
+                }
+            }
+        }
+        if {$changed} continue
+        # a row of one kind has no fixed boundary: start it on the source
+        set open -1
+        for {set i 0} {$i < $n} {incr i} {
+            if {[lindex $order $i] ne "D" && $side($i) eq ""} {set open $i; break}
+        }
+        if {$open < 0 || $seeded > $n} break
+        set side($open) S
+        incr seeded
+    }
+    set result {}
+    for {set j 0} {$j <= $n} {incr j} {
+        set net ""
+        foreach i [list [expr {$j - 1}] $j] {
+            if {$i < 0 || $i >= $n} continue
+            set kind [lindex $order $i]
+            if {$kind eq "D" || $side($j) eq ""} continue
+            set terminals [dict get $nets $kind]
+            set found [lindex $terminals [expr {$side($j) eq "D" ? 1 : 2}]]
+            if {$net ne "" && $net ne $found} {
+                error "$row row: diffusion $j is both $net and $found"
+            }
+            set net $found
+        }
+        lappend result $net
+    }
+    # end dummies
+    foreach {outer inner} [list 0 1 $n [expr {$n - 1}]] {
+        if {[lindex $result $outer] eq ""} {
+            lset result $outer [lindex $result $inner]
+        }
+    }
+    for {set j 0} {$j <= $n} {incr j} {
+        if {[lindex $result $j] eq ""} {
+            error "$row row: diffusion $j has no net (a dummy inside the row?)"
+        }
+    }
+    return $result
+}
+
+# Place a row of abutted fingers centred on (x, y), with an m2 rail over the
+# fingers for each diffusion net and m2 gate bars above and below. Rails are
+# given as fractions of the finger width; bars are listed from the row outwards.
+proc place_row {row finger order nets x y rails top_bars bottom_bars} {
+    global stub_w bar_h bar_gap bar_space geometry
+    set n [llength $order]
+    set pitch [dict get $finger pitch]
+    set w [dict get $finger w]
+    set pad [dict get $finger pad_top]
+    set first [expr {$x - ($n - 1) * $pitch / 2.0}]
+
+    # fingers
+    for {set i 0} {$i < $n} {incr i} {
+        set fx [expr {$first + $i * $pitch}]
+        setbox [expr {$fx - [dict get $finger center_x]}] [expr {$y - [dict get $finger center_y]}] \
+            [expr {$fx - [dict get $finger center_x]}] [expr {$y - [dict get $finger center_y]}]
+        getcell [dict get $finger cell] child 0 0
+        identify ${row}_[lindex $order $i]_$i
+    }
+
+    # rails and their vias on each diffusion
+    set strip_nets [diffusion_nets $row $order $nets]
+    set strip0 [expr {$first - $pitch / 2.0}]
+    set x0 [expr {$strip0 - 0.3}]
+    set x1 [expr {$strip0 + $n * $pitch + 0.3}]
+    foreach rail $rails {
+        lassign $rail net f0 f1
+        set y0 [expr {$y + $f0 * $w}]
+        set y1 [expr {$y + $f1 * $w}]
+        rect m2 $x0 $y0 $x1 $y1
+        dict set geometry $row rail $net [list $x0 $y0 $x1 $y1]
+    }
+    for {set j 0} {$j <= $n} {incr j} {
+        set net [lindex $strip_nets $j]
+        if {![dict exists $geometry $row rail $net]} {
+            error "$row row: no rail for diffusion net $net"
+        }
+        lassign [dict get $geometry $row rail $net] rx0 y0 rx1 y1
+        set sx [expr {$strip0 + $j * $pitch}]
+        via1 [expr {$sx - 0.13}] [expr {$y0 + 0.05}] [expr {$sx + 0.13}] [expr {$y1 - 0.05}]
+    }
+    dict set geometry $row strips [list $strip0 [expr {$strip0 + $n * $pitch}]]
+    dict set geometry $row diffusion_nets $strip_nets
+
+    # gate bars, each finger's pad tied by an m1 stub to the first bar of its net
+    foreach {side bars sign} [list top $top_bars 1 bottom $bottom_bars -1] {
+        set level 0
+        foreach net $bars {
+            set near [expr {$pad + $bar_gap + $level * ($bar_h + $bar_space)}]
+            set far [expr {$near + $bar_h}]
+            set ys [lsort -real [list [expr {$y + $sign * $near}] [expr {$y + $sign * $far}]]]
+            set xs {}
+            for {set i 0} {$i < $n} {incr i} {
+                set kind [lindex $order $i]
+                if {[lindex [dict get $nets $kind] 0] ne $net} continue
+                set fx [expr {$first + $i * $pitch}]
+                lappend xs $fx
+                set pad_inner [expr {$y + $sign * ($pad - 0.23)}]
+                set stub [lsort -real [list $pad_inner [expr {$y + $sign * $far}]]]
+                rect m1 [expr {$fx - $stub_w / 2}] [lindex $stub 0] [expr {$fx + $stub_w / 2}] [lindex $stub 1]
+                via1 [expr {$fx - $stub_w / 2}] [lindex $ys 0] [expr {$fx + $stub_w / 2}] [lindex $ys 1]
+            }
+            if {$xs ne ""} {
+                set xs [lsort -real $xs]
+                set bx0 [expr {[lindex $xs 0] - $stub_w / 2}]
+                set bx1 [expr {[lindex $xs end] + $stub_w / 2}]
+                rect m2 $bx0 [lindex $ys 0] $bx1 [lindex $ys 1]
+                dict set geometry $row $side $net [list $bx0 [lindex $ys 0] $bx1 [lindex $ys 1]]
+            }
+            incr level
+        }
+        dict set geometry $row ${side}_extent [expr {$y + $sign * ($pad + $bar_gap + \
+            [llength $bars] * ($bar_h + $bar_space) - $bar_space)}]
+    }
+}
+
+# Horizontal tap strip with licon, li, mcon and an m1 rail 1 um tall.
+proc tap_strip {x0 x1 y diffusion contact} {
+    rect $diffusion $x0 [expr {$y - 0.25}] $x1 [expr {$y + 0.25}]
+    rect $contact [expr {$x0 + 0.15}] [expr {$y - 0.085}] [expr {$x1 - 0.15}] [expr {$y + 0.085}]
+    rect li [expr {$x0 + 0.07}] [expr {$y - 0.085}] [expr {$x1 - 0.07}] [expr {$y + 0.085}]
+    rect mcon [expr {$x0 + 0.3}] [expr {$y - 0.085}] [expr {$x1 - 0.3}] [expr {$y + 0.085}]
+    rect m1 [expr {$x0 + 0.1}] [expr {$y - 0.5}] [expr {$x1 - 0.1}] [expr {$y + 0.5}]
+}
+
+# A label sits on a small box at the middle of its shape, clear of the vias.
+proc label_port {name layer x0 y0 x1 y1 {x ""}} {
+    if {$x eq ""} {set x [expr {($x0 + $x1) / 2.0}]}
+    set y [expr {($y0 + $y1) / 2.0}]
+    setbox [expr {$x - 0.05}] [expr {$y - 0.05}] [expr {$x + 0.05}] [expr {$y + 0.05}]
+    label $name c $layer
+    port make
+}
+
+proc rail_of {row net} {
+    global geometry
+    return [dict get $geometry $row rail $net]
+}
+
+proc bar_of {row side net} {
+    global geometry
+    return [dict get $geometry $row $side $net]
+}
+
+# fingers
+set pair [make_finger pfet_01v8_lvt $pair_w $pair_l]
+set load [make_finger nfet_01v8 $load_w $load_l]
+set tail [make_finger pfet_01v8_lvt $tail_w $tail_l]
+set tail_order [lrepeat $tail_units T]
+
+set geometry [dict create]
+load ota_core
+
+# pair row at the origin, its ring (n-well on the tail) around it and its gate bars
+place_row pair $pair $pair_order $pair_nets 0 0 \
+    {{o1n -0.4 -0.16} {tail -0.12 0.12} {o1p 0.16 0.4}} {inp inn vdd} {inn inp}
+lassign [dict get $geometry pair strips] pair_x0 pair_x1
+set ring_hw [expr {$pair_x1 + 1.3}]
+set ring_hh [expr {max([dict get $geometry pair top_extent], -[dict get $geometry pair bottom_extent]) + 0.6}]
+set pair_well_top [expr {$ring_hh + 0.085 + 0.18}]
+
+# tail row above, in its own n-well at vdd
+set tail_y [expr {$pair_well_top + 1.8 + [dict get $tail pad_top] + 0.065}]
+place_row tail $tail $tail_order $tail_nets 0 $tail_y \
+    {{tail -0.45 -0.05} {vdd 0.05 0.45}} {} {vbp}
+
+# load row below, its centroid under the pair's
+set load_top [expr {[dict get $load pad_top] + $bar_gap + 2 * $bar_h + $bar_space}]
+set load_y [expr {-$pair_well_top - 1.5 - $load_top}]
+place_row load $load $load_order $load_nets 0 $load_y \
+    {{o1n -0.47 -0.19} {vss -0.14 0.14} {o1p 0.19 0.47}} {vcmfb vss} {vcmfb}
+
+# guard ring in its own cell, since the generator fixes the edited cell's bounding box
+load pair_ring
+box values 0 0 0 0
+sky130::guard_ring [expr {2 * $ring_hw}] [expr {2 * $ring_hh}] [dict merge $sky130::ruleset \
+    {plus_diff_type nsd plus_contact_type nsc sub_type nwell guard_sub_type nwell \
+     viagl 100 viagr 100}]
+load ota_core
+box values 0 0 0 0
+getcell pair_ring child 0 0
+identify pair_ring
+
+# pair source rail onto the ring, which makes the well the tail node
+lassign [rail_of pair tail] x0 y0 x1 y1
+rect m2 [expr {-$ring_hw - 0.3}] $y0 [expr {$ring_hw + 0.3}] $y1
+foreach rx [list [expr {-$ring_hw}] $ring_hw] {
+    via1 [expr {$rx - 0.13}] [expr {$y0 + 0.05}] [expr {$rx + 0.13}] [expr {$y1 - 0.05}]
+}
+
+# drains down to the loads, o1p on the left and o1n on the right
+set strap_x [expr {$ring_hw + 2.0}]
+set strap_w 1.5
+foreach {net sign} {o1p -1 o1n 1} {
+    set sx [expr {$sign * $strap_x}]
+    set sx0 [expr {$sx - $strap_w / 2}]
+    set sx1 [expr {$sx + $strap_w / 2}]
+    lassign [rail_of pair $net] x0 y0 x1 y1
+    if {$sign < 0} {rect m2 $sx0 $y0 $x0 $y1} else {rect m2 $x1 $y0 $sx1 $y1}
+    lassign [rail_of load $net] lx0 ly0 lx1 ly1
+    rect m3 $sx0 $ly0 $sx1 $y1
+    via2 [expr {$sx0 + 0.1}] [expr {$y0 + 0.1}] [expr {$sx1 - 0.1}] [expr {$y1 - 0.1}]
+    via2 [expr {$sx0 + 0.1}] [expr {$ly0 + 0.1}] [expr {$sx1 - 0.1}] [expr {$ly1 - 0.1}]
+    dict set geometry strap $net [list $sx0 $ly0 $sx1 $y1]
+}
+
+# tail node, one wide m3 strap from the tail row's rail to the pair's
+lassign [rail_of pair tail] x0 py0 x1 py1
+lassign [rail_of tail tail] x0 ty0 x1 ty1
+rect m3 -2 $py0 2 $ty1
+via2 -1.9 [expr {$py0 + 0.1}] 1.9 [expr {$py1 - 0.1}]
+via2 -1.9 [expr {$ty0 + 0.1}] 1.9 [expr {$ty1 - 0.1}]
+
+# pair dummies' gates up to the tail row's vdd rail
+lassign [bar_of pair top vdd] x0 by0 x1 by1
+lassign [rail_of tail vdd] x0 vy0 x1 vy1
+foreach dx {-6 6} {
+    rect m3 [expr {$dx - 0.5}] $by0 [expr {$dx + 0.5}] $vy1
+    via2 [expr {$dx - 0.4}] [expr {$by0 + 0.1}] [expr {$dx + 0.4}] [expr {$by1 - 0.1}]
+    via2 [expr {$dx - 0.4}] [expr {$vy0 + 0.1}] [expr {$dx + 0.4}] [expr {$vy1 - 0.1}]
+}
+
+# tail well, its tap at vdd above the row, and end straps from the vdd rail
+lassign [dict get $geometry tail strips] tx0 tx1
+set tap_y [expr {$tail_y + [dict get $tail pad_top] + 0.8}]
+rect nwell [expr {$tx0 - 1.8}] [expr {$tail_y - [dict get $tail pad_top] - 0.065}] \
+    [expr {$tx1 + 1.8}] [expr {$tap_y + 0.6}]
+tap_strip [expr {$tx0 - 1.4}] [expr {$tx1 + 1.4}] $tap_y nsd nsc
+lassign [rail_of tail vdd] x0 vy0 x1 vy1
+foreach {ex0 ex1} [list [expr {$tx0 - 1.2}] [expr {$tx0 - 0.6}] [expr {$tx1 + 0.6}] [expr {$tx1 + 1.2}]] {
+    rect m2 $ex0 $vy0 $ex1 [expr {$tap_y + 0.45}]
+    via1 $ex0 [expr {$tap_y - 0.3}] $ex1 [expr {$tap_y + 0.3}]
+}
+rect m2 [expr {$tx0 - 1.2}] $vy0 [expr {$tx1 + 1.2}] $vy1
+
+# substrate tap at vss below the loads, and end straps from the source rail and the dummies' gates
+lassign [dict get $geometry load strips] lx0 lx1
+set sub_y [expr {[dict get $geometry load bottom_extent] - 0.9}]
+tap_strip [expr {$lx0 - 1.4}] [expr {$lx1 + 1.4}] $sub_y psd psc
+lassign [rail_of load vss] x0 sy0 x1 sy1
+lassign [bar_of load top vss] x0 gy0 x1 gy1
+foreach {ex0 ex1} [list [expr {$lx0 - 1.2}] [expr {$lx0 - 0.6}] [expr {$lx1 + 0.6}] [expr {$lx1 + 1.2}]] {
+    rect m2 $ex0 [expr {$sub_y - 0.45}] $ex1 $gy1
+    via1 $ex0 [expr {$sub_y - 0.3}] $ex1 [expr {$sub_y + 0.3}]
+}
+rect m2 [expr {$lx0 - 1.2}] $sy0 [expr {$lx1 + 1.2}] $sy1
+rect m2 [expr {$lx0 - 1.2}] $gy0 [expr {$lx1 + 1.2}] $gy1
+
+# ports, in the schematic's order, and the tail node's name
+label_port vdd m1 [expr {$tx0 - 1.3}] [expr {$tap_y - 0.4}] [expr {$tx1 + 1.3}] [expr {$tap_y + 0.4}]
+label_port vss m1 [expr {$lx0 - 1.3}] [expr {$sub_y - 0.4}] [expr {$lx1 + 1.3}] [expr {$sub_y + 0.4}]
+label_port inp m2 {*}[bar_of pair top inp]
+label_port inn m2 {*}[bar_of pair top inn]
+label_port o1p m3 {*}[dict get $geometry strap o1p]
+label_port o1n m3 {*}[dict get $geometry strap o1n]
+label_port vbp m2 {*}[bar_of tail bottom vbp]
+label_port vcmfb m2 {*}[bar_of load top vcmfb]
+setbox -2 $py1 2 $ty0
+label tail c m3
+
+# write
+select top cell
+puts "ota_core: [join [box size] { x }] (internal units)"
+puts "pair diffusions: [dict get $geometry pair diffusion_nets]"
+puts "load diffusions: [dict get $geometry load diffusion_nets]"
+file mkdir [file dirname $gds_out]
+gds write $gds_out
+quit -noprompt
