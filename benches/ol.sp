@@ -1,5 +1,6 @@
 abate-skew open-loop differential gain and input offset at vcmi
 .include cells/ota.spice
+* the other blocks, which a configuration that lists them replaces with its own
 .include cells/ota_bias.spice
 .include cells/ota_stage2.spice
 .include cells/ota_cmfb.spice

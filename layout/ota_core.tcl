@@ -160,6 +160,9 @@ proc place_row {row finger order nets x y rails top_bars bottom_bars} {
     set w [dict get $finger w]
     set pad [dict get $finger pad_top]
     set first [expr {$x - ($n - 1) * $pitch / 2.0}]
+    # narrow the stubs on short fingers, where a via's m1 would come within 0.14 um of the next stub
+    set stub [expr {min($stub_w, $pitch - 0.24)}]
+    if {$stub < 0.26} {error "$row row: pitch $pitch leaves no room for a gate via"}
 
     # fingers
     for {set i 0} {$i < $n} {incr i} {
@@ -208,14 +211,14 @@ proc place_row {row finger order nets x y rails top_bars bottom_bars} {
                 set fx [expr {$first + $i * $pitch}]
                 lappend xs $fx
                 set pad_inner [expr {$y + $sign * ($pad - 0.23)}]
-                set stub [lsort -real [list $pad_inner [expr {$y + $sign * $far}]]]
-                rect m1 [expr {$fx - $stub_w / 2}] [lindex $stub 0] [expr {$fx + $stub_w / 2}] [lindex $stub 1]
-                via1 [expr {$fx - $stub_w / 2}] [lindex $ys 0] [expr {$fx + $stub_w / 2}] [lindex $ys 1]
+                set span [lsort -real [list $pad_inner [expr {$y + $sign * $far}]]]
+                rect m1 [expr {$fx - $stub / 2}] [lindex $span 0] [expr {$fx + $stub / 2}] [lindex $span 1]
+                via1 [expr {$fx - $stub / 2}] [lindex $ys 0] [expr {$fx + $stub / 2}] [lindex $ys 1]
             }
             if {$xs ne ""} {
                 set xs [lsort -real $xs]
-                set bx0 [expr {[lindex $xs 0] - $stub_w / 2}]
-                set bx1 [expr {[lindex $xs end] + $stub_w / 2}]
+                set bx0 [expr {[lindex $xs 0] - $stub / 2}]
+                set bx1 [expr {[lindex $xs end] + $stub / 2}]
                 rect m2 $bx0 [lindex $ys 0] $bx1 [lindex $ys 1]
                 dict set geometry $row $side $net [list $bx0 [lindex $ys 0] $bx1 [lindex $ys 1]]
             }
@@ -324,9 +327,9 @@ via2 -1.9 [expr {$py0 + 0.1}] 1.9 [expr {$py1 - 0.1}]
 via2 -1.9 [expr {$ty0 + 0.1}] 1.9 [expr {$ty1 - 0.1}]
 
 # pair dummies' gates up to the tail row's vdd rail
-lassign [bar_of pair top vdd] x0 by0 x1 by1
+lassign [bar_of pair top vdd] bx0 by0 bx1 by1
 lassign [rail_of tail vdd] x0 vy0 x1 vy1
-foreach dx {-6 6} {
+foreach dx [list [expr {0.7 * $bx0}] [expr {0.7 * $bx1}]] {
     rect m3 [expr {$dx - 0.5}] $by0 [expr {$dx + 0.5}] $vy1
     via2 [expr {$dx - 0.4}] [expr {$by0 + 0.1}] [expr {$dx + 0.4}] [expr {$by1 - 0.1}]
     via2 [expr {$dx - 0.4}] [expr {$vy0 + 0.1}] [expr {$dx + 0.4}] [expr {$vy1 - 0.1}]
@@ -367,12 +370,12 @@ label_port o1p m3 {*}[dict get $geometry strap o1p]
 label_port o1n m3 {*}[dict get $geometry strap o1n]
 label_port vbp m2 {*}[bar_of tail bottom vbp]
 label_port vcmfb m2 {*}[bar_of load top vcmfb]
-setbox -2 $py1 2 $ty0
+setbox -0.05 [expr {($py1 + $ty0) / 2 - 0.05}] 0.05 [expr {($py1 + $ty0) / 2 + 0.05}]
 label tail c m3
 
 # write
 select top cell
-puts "ota_core: [join [box size] { x }] (internal units)"
+puts "ota_core: [join [lmap v [box size] {expr {$v * 0.005}}] { x }] um"
 puts "pair diffusions: [dict get $geometry pair diffusion_nets]"
 puts "load diffusions: [dict get $geometry load diffusion_nets]"
 file mkdir [file dirname $gds_out]

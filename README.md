@@ -42,7 +42,8 @@ first-stage NMOS load.
 All figures are from the schematic (the four blocks as transistors with estimated wire loads,
 in the S/H of kit switches and capacitors), made by `signoff run signoff/ota.toml`. Each is the
 worst over the five corners (tt; ss at 1.62 V and ff at 1.98 V, each at -40 and 85 C) unless a
-corner is named. No layout has been drawn or extracted yet.
+corner is named. The core's layout is drawn and signed off on its own (`signoff/ota_core.toml`,
+see the design notes), but `signoff/ota.toml` still simulates its schematic.
 
 | Row | Limit | Result | Bench |
 |---|---|---|---|
@@ -70,6 +71,8 @@ least 50 mV above ground (149 mV at ss_cold, `sh`). `signoff/pending` lists what
 ```
 make sim      # the main job: the S/H at typical
 make check    # the tests and a whole signoff run on each configuration, as CI runs them
+make layout   # the drawn core, build/layout/ota_core.gds and a flat build/layout/ota_core.ext
+make layout-png   # doc/ota_core_layout.png from that GDS
 ```
 
 Both install the Python packages they use first (`tools/install_deps.sh`). `make icmr` and
@@ -83,6 +86,7 @@ resistance at ss_cold and ss_hot.
   is on `signoff/pending`.
 - ngspice 45 and the SKY130 kit (`sky130A` under `$PDK_ROOT`, with `sky130_fd_pr` and
   `sky130_fd_sc_hd`).
+- Magic and KLayout (with its Python module in `/opt/eda/bin/python3`, for the layout picture).
 - Python 3 with numpy and pytest, and GNU make.
 
 The design is described in `doc/design_notes.md` and its review in `doc/design_review.rst`.

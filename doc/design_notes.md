@@ -57,6 +57,54 @@ nfet_01v8_lvt alone (2/0.15): 1.07 kohm at ss_cold and 1.39 kohm at ss_hot at 0.
 
 Currents and gm/Id are at tt; margins (Vds - Vdsat) are from the `ol` bench at ss_cold.
 
+## Layout
+
+The core is drawn by `layout/ota_core.tcl` in batch Magic from the kit's device generators.
+`make layout` writes `build/layout/ota_core.gds` and a flat extraction that keeps the real net
+names, `build/layout/ota_core.ext`, where each finger appears with its position and terminal
+nets. `make layout-png` draws `doc/ota_core_layout.png` from the GDS (`layout/plot_layout.py`).
+Every finger is a single-finger generator cell without a ring of its own, and the fingers of a
+row abut so that neighbours share one 0.29 um diffusion.
+
+| Row | Fingers | Order | Pitch | Shared diffusions |
+|---|---|---|---|---|
+| tail, top | 30 pfet_01v8_lvt 4/1, gate vbp | 30 units | 1.29 um | vdd and tail in turn |
+| pair, middle | 10 pfet_01v8_lvt 25/1.5 | D A B B A A B B A D | 1.79 um | o1p o1p tail o1n tail o1p tail o1n tail o1p o1p |
+| load, bottom | 10 nfet_01v8 7.5/4, gate vcmfb | D A B B A A B B A D | 4.29 um | o1p o1p vss o1n vss o1p vss o1n vss o1p o1p |
+
+The three rows are centred on one vertical axis, so the load row's centroid lies on the
+pair's. The pair sits in its own n-well inside one n-tap guard ring, and the pair's source rail
+lands on the ring, so the well is the tail node. The tail row has its own n-well with a tap
+strip at vdd above it, and a substrate tap strip at vss runs under the loads. An m2 rail
+runs across each row for every diffusion net, with vias on each diffusion of that net (the
+pair's tail rail is 6 um wide and 18 um long). Gates reach m2 bars above and below the rows
+through m1 stubs. Metal 3 takes o1p (left) and o1n (right) down to the loads, the tail node
+down from the tail row, and vdd to the gates of the pair's dummies.
+
+The script works out the net of each shared diffusion from the row's order string. Neighbours
+of two kinds meet on the source, a run of one kind alternates from there, and an end dummy
+takes the net that it shares. For D A B B A A B B A D this puts both end drains, and so both
+dummies, on o1p, as the schematic has them. The order D A B B B B A A A D gives every finger
+the same nets and still matches LVS, while D A A B B A A B B D puts the dummies on the tail
+node and fails LVS. The sizes and the tail's unit count are variables at the top of the
+script, and the rows and rails follow them.
+
+These figures are from the extracted layout, `signoff run signoff/ota_core.toml` (about 5 s):
+
+| Check or figure | Result |
+|---|---|
+| DRC, the kit's KLayout deck and Magic's full rules | no violation |
+| LVS | 50 devices and 8 ports match |
+| Area (`ota_core.area_um2`) | 2569 um2, 45.7 by 55.9 um |
+| Wiring capacitance (`ota_core.wiring_fF`) | 346 fF |
+| `gain_core` at tt, ss_cold, ss_hot, ff_cold, ff_hot | 72.22, 72.25, 71.74, 72.66, 71.32 dB |
+
+The other blocks are schematic in this run. At tt the gain equals the schematic's 72.2 dB
+(`signoff sim signoff/ota.toml ol --corner tt`). Most of the wiring capacitance is in the
+wells: 83 fF from the pair's well (the tail node) to the substrate and 32 fF from the tail's
+well (vdd). o1p carries 73 fF of wiring capacitance and o1n 50 fF. The dummies' diffusions
+and gates and the longer of the two drain straps are on the o1p side.
+
 ## Behaviour worth knowing
 
 - **Output common mode.** The CMFB sets the load current, so the output CM sits off `vocm` by
@@ -101,3 +149,8 @@ Currents and gm/Id are at tt; margins (Vds - Vdsat) are from the `ol` bench at s
 | the CM return ratio at vcmfb started at 180 deg | the regenerative path through the capacitors has a loop gain above one, so the return ratio at vcmfb has an open-loop right-half-plane pole | the CM loop broken at o1 in common mode |
 | every settling time read as the whole phase | the clock's complement switches one buffer delay before phi2's mid-edge and disturbs the output | the measurement stops 2 ns before that edge |
 | half-scale gain error 0.16 % away from full scale | the half-scale steps followed a sample of the other sign (memory, above) | compare steps after the same previous sample |
+| every bounding box that the script read from a generated finger was one internal unit | a helper proc named `snap` replaced Magic's own `snap` command | the helper renamed |
+| mcon spacing (mcon.2) and met1 width at the four corners of the guard ring | the ring's mcon strips on all four sides meet at the corners | mcon and m1 on the ring's left and right sides only, where the tail rail lands |
+| port labels drawn over a whole gate bar were moved onto via1 and via2 | Magic moves a label whose box covers a via onto the via's type | each label on a 0.1 um box between two vias |
+| met1 spacing (met1.2) between gate stubs with a trial tail of L = 0.5 um | a via's m1 is 0.1 um wider than its 0.6 um stub, which the 0.79 um pitch does not leave room for | the stub narrowed to the pitch less 0.24 um |
+| LVS: the gates of the pair's dummies on a net of their own, off vdd | the vdd straps were placed from a variable that the next line had reused for the tail rail's extent | the gate bar's extent kept under its own name |
