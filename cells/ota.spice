@@ -9,9 +9,8 @@ Xcore vdd_core vss inp inn o1p o1n vbp vcmfb ota_core
 Xstage2 vdd vss o1p_stage2 o1n_stage2 outp outn vbp ota_stage2
 Xcmfb vdd vss outp outn vocm vcmfb vbn ota_cmfb
 
-* wire loads, from a floorplan estimate of 0.1 fF/um on metal 1 and 2
-Cw_o1p o1p vss 8f
-Cw_o1n o1n vss 8f
+* wire loads between the blocks, from a floorplan estimate of 0.1 fF/um on metal 1 and 2
+* The core's own wiring of o1 and of the inputs comes from its extraction.
 Cw_o1p_stage2 o1p_stage2 vss 7f
 Cw_o1n_stage2 o1n_stage2 vss 7f
 Cw_outp outp vss 30f
@@ -19,8 +18,6 @@ Cw_outn outn vss 30f
 Cw_vcmfb vcmfb vss 20f
 Cw_vbp vbp vss 40f
 Cw_vbn vbn vss 30f
-Cw_inp inp vss 10f
-Cw_inn inn vss 10f
 .ends ota_split
 
 .subckt ota vdd vss ibias vocm inp inn outp outn
