@@ -12,7 +12,7 @@ deps:
 	@bash tools/install_deps.sh
 
 # the main job: the S/H at the typical corner
-sim: deps
+sim: deps layout
 	$(SIGNOFF) sim signoff/ota.toml sh --corner tt
 
 # what CI runs
@@ -41,11 +41,11 @@ layout-png: layout
 	$(PYTHON_EXE) layout/plot_layout.py build/layout/ota_core.gds doc/ota_core_layout.png
 
 # input window of the pair types at 1.62 V, ss, -40 C
-icmr: deps
+icmr: deps layout
 	$(SIGNOFF) sim signoff/ota.toml icmr --corner ss_cold
 
 # S/H switch on-resistance at 1.62 V, ss, both temperatures
-ron: deps
+ron: deps layout
 	$(SIGNOFF) sim signoff/ota.toml ron --corner ss_cold
 	$(SIGNOFF) sim signoff/ota.toml ron --corner ss_hot
 
