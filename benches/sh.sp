@@ -28,7 +28,7 @@ Rip vip_src vip 100
 Rin vin_src vin 100
 
 .control
-save outp outn ph2 inp inn
+save outp outn ph2 inp inn xdut.o1p xdut.o1n
 tran 0.1n 6050n 0 0.2n
 let vd = v(outp) - v(outn)
 let top_low = vecmin(v(inp))
@@ -43,7 +43,23 @@ let top_min_mv = top_low * 1000
 let top_max_mv = top_high * 1000
 echo "top_min_mv = $&top_min_mv"
 echo "top_max_mv = $&top_max_mv"
-linearize vd ph2
+
+let vo1 = v(xdut.o1p) - v(xdut.o1n)
+linearize vd ph2 vo1
+
+* o1 difference at the end of each phi1, 1 ns before phi1e opens the top plates
+* (the linearized grid is 0.1 ns from 0, so 198 ns is point 1980)
+let o1_reset_mv = 0
+let phase = 0
+while phase < 10
+  let point = 1980 + phase * 6040
+  let o1_end_mv = abs(vo1[point]) * 1000
+  if o1_end_mv > o1_reset_mv
+    let o1_reset_mv = o1_end_mv
+  end
+  let phase = phase + 1
+end
+echo "o1_reset_mv = $&o1_reset_mv"
 wrdata sh.dat vd ph2
 .endc
 .end
