@@ -6,7 +6,11 @@ abate-skew common-mode loop in hold, broken at o1 by double injection in common 
 .include benches/lib/hold_loop.spice
 
 * the network's outputs are the OTA's own here
-Xdut vdd vdd 0 ibias vocm inp inn loadp loadn o1p o1n o1p_s2 o1n_s2 ota_split
+Xdut vdd vdd 0 ibias vocm inp inn loadp loadn o1p o1n o1p_s2 o1n_s2 rst ota_split
+
+* o1 equaliser off, as in hold
+Vrst rst_src 0 0
+Rrst rst_src rst 100
 
 * injections, in phase on the two sides: forward into the second stage, return from the core
 Vinjp o1p_s2 o1p dc 0 ac 1

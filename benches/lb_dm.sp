@@ -5,7 +5,11 @@ abate-skew differential loop in hold, broken at the outputs by double injection
 .include benches/lib/supplies.spice
 .include benches/lib/hold_loop.spice
 
-Xdut vdd 0 ibias vocm inp inn outp outn ota
+Xdut vdd 0 ibias vocm inp inn outp outn rst ota
+
+* o1 equaliser off, as in hold
+Vrst rst_src 0 0
+Rrst rst_src rst 100
 
 * injections, antiphase on the two sides: forward into the network, return from the OTA
 Vinjp loadp outp dc 0 ac 1

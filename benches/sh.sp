@@ -5,7 +5,8 @@ abate-skew flip-around S/H: 0.8 V differential steps of both signs, and half sca
 .include benches/lib/supplies.spice
 .option reltol=1e-4
 
-Xdut vdd 0 ibias vocm inp inn outp outn ota
+* the o1 equaliser opens with phi1, after phi1e
+Xdut vdd 0 ibias vocm inp inn outp outn ph1 ota
 Xsh vddd 0 vip vin vcmi ph1 ph1b ph1e ph2 ph2b inp inn outp outn sh_network
 
 * clocks: phi1 samples and resets, phi1e opens 1 ns before it, phi2 holds; 604 ns period

@@ -3,10 +3,10 @@
 * o1p and o1n come out on two pins each, core side and stage-2 side, for the CM loop-break
 * bench: every common-mode path (the CMFB and the one back through the sampling caps) passes there.
 * The core has its own supply pin, so that a bench can read the tail current.
-.subckt ota_split vdd vdd_core vss ibias vocm inp inn outp outn o1p o1n o1p_stage2 o1n_stage2
+.subckt ota_split vdd vdd_core vss ibias vocm inp inn outp outn o1p o1n o1p_stage2 o1n_stage2 rst
 Xbias vdd vss ibias vbn vbp ota_bias
 Xcore vdd_core vss inp inn o1p o1n vbp vcmfb ota_core
-Xstage2 vdd vss o1p_stage2 o1n_stage2 outp outn vbp ota_stage2
+Xstage2 vdd vss o1p_stage2 o1n_stage2 outp outn vbp rst ota_stage2
 Xcmfb vdd vss outp outn vocm vcmfb vbn ota_cmfb
 
 * wire loads, from a floorplan estimate of 0.1 fF/um on metal 1 and 2
@@ -23,6 +23,6 @@ Cw_inp inp vss 10f
 Cw_inn inn vss 10f
 .ends ota_split
 
-.subckt ota vdd vss ibias vocm inp inn outp outn
-Xsplit vdd vdd vss ibias vocm inp inn outp outn o1p o1n o1p o1n ota_split
+.subckt ota vdd vss ibias vocm inp inn outp outn rst
+Xsplit vdd vdd vss ibias vocm inp inn outp outn o1p o1n o1p o1n rst ota_split
 .ends ota

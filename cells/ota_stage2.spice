@@ -1,5 +1,13 @@
 * ota_stage2: NMOS common-source outputs with Miller compensation
-.subckt ota_stage2 vdd vss o1p o1n outp outn vbp
+.subckt ota_stage2 vdd vss o1p o1n outp outn vbp rst
+
+* o1 equaliser, on in phi1
+* The output short in phi1 throws o1 about 0.3 V apart through Cc, and o1 would relax only
+* through the first stage's output resistance, so each sample would remember the last one.
+* o1 sits near the driver's Vgs, where an nfet alone has ample overdrive at every corner.
+* At 0.5/0.15 it left 0.74 mV at the end of phi1 at ss_cold (sh, schematic); 2/0.15 leaves
+* under 1 uV there and costs no gain at ff_hot.
+XEQ o1p rst o1n vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * plus side
 * The driver is the lvt flavour because its Vgs sets o1, and o1 sets the lower edge

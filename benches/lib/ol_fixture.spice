@@ -1,7 +1,12 @@
 * open loop at vcmi, with a bench DC servo that nulls the differential output
 * The core is fed through its own supply pin, whose current is the tail's.
-Xdut vdd vdd_core 0 ibias vocm inp inn outp outn o1p o1n o1p o1n ota_split
+Xdut vdd vdd_core 0 ibias vocm inp inn outp outn o1p o1n o1p o1n rst ota_split
 Vcore vdd vdd_core 0
+
+* o1 equaliser off
+Vrst rst_src 0 0
+Rrst rst_src rst 100
+
 XLp outp 0 sky130_fd_pr__cap_mim_m3_1 w=31.4 l=31.4
 XLn outn 0 sky130_fd_pr__cap_mim_m3_1 w=31.4 l=31.4
 

@@ -33,9 +33,13 @@ first-stage NMOS load.
 |---|---|---|
 | `ota_bias` | `cells/ota_bias.spice` | vdd vss ibias vbn vbp |
 | `ota_core` | `cells/ota_core.spice` | vdd vss inp inn o1p o1n vbp vcmfb |
-| `ota_stage2` | `cells/ota_stage2.spice` | vdd vss o1p o1n outp outn vbp |
+| `ota_stage2` | `cells/ota_stage2.spice` | vdd vss o1p o1n outp outn vbp rst |
 | `ota_cmfb` | `cells/ota_cmfb.spice` | vdd vss outp outn vocm vcmfb vbn |
-| `ota` (top) | `cells/ota.spice` | vdd vss ibias vocm inp inn outp outn |
+| `ota` (top) | `cells/ota.spice` | vdd vss ibias vocm inp inn outp outn rst |
+
+The `rst` input closes an nfet_01v8_lvt switch between o1p and o1n. It is asserted in the
+reset phase (phi1) and must be released with phi1, after the top-plate switches (phi1e) have
+opened. Outside the S/H it is held low.
 
 ## Results
 
@@ -60,10 +64,11 @@ corner is named. No layout has been drawn or extracted yet.
 | Offset shift under a 0.5 mV/um gradient | <= 0.25 mV | not built yet | `grad` |
 | Model against transistors on settling | <= 15 % | not built yet | `model` |
 
-The project adds four rows of its own: `vcmi` at least 100 mV inside the pair's input window
+The project adds rows of its own: `vcmi` at least 100 mV inside the pair's input window
 (182 mV at ss_cold, `icmr`), S/H switch resistance at most 2 kohm (1.56 kohm at ss_cold,
-`ron`), half-scale gain error within 0.05 % of full scale (0.0013 %, `sh`) and the top plates at
-least 50 mV above ground (149 mV at ss_cold, `sh`). `signoff/pending` lists what is not built yet.
+`ron`), half-scale gain error within 0.05 % of full scale (0.0013 %, `sh`) the top plates at
+least 50 mV above ground (149 mV at ss_cold, `sh`), and the memory of the previous sample within
+the 0.05 % settling band (`sh`, row `memory`). `signoff/pending` lists what is not built yet.
 
 ## Use
 

@@ -64,13 +64,18 @@ Currents and gm/Id are at tt; margins (Vds - Vdsat) are from the `ol` bench at s
   CM transconductance (about 150 uS, from the CM crossover of 4.9 MHz at tt). The tail's current moves with its Vsd, from 54.6 uA
   at ss_cold to 63.3 uA at ff_hot (`ol`, `tail_ua`), so the error reaches 9.0 mV at ss_cold and 8.7 mV at ff_hot
   against the 10 mV limit of the `startup` row.
-- **Memory of the previous sample.** A -0.8 V step after a +0.8 V sample settles 0.072 % away
-  from the same step after a zero sample (`sh`, figure `memory_pct`, tt). The likely cause,
-  not yet confirmed by a run of its own, is that the first stage's outputs keep part of the
-  previous hold through the reset phase (by our estimate they relax through the Miller
-  capacitors over about 0.6 us), and the pair's gate-drain charge then enters the sampled charge.
-  The `sh` bench compares half and full scale only after the same previous sample, so that
-  `linearity` measures the gain's dependence on amplitude alone.
+- **Reset of the OTA in phi1.** In phi1 the output switch shorts outp to outn, and the step
+  that this puts through the Miller capacitors throws o1 apart. Without help o1 relaxes only
+  through the first stage's output resistance, so at the end of phi1 o1p - o1n was still
+  about 0.30 V after a full-scale sample (`sh` at tt, figure `o1_reset_mv`, 305 mV worst).
+  At the start of hold the output then ran 0.3 V the wrong way, and the held value
+  remembered the previous sample by 0.072 % (`memory_pct`). An nfet_01v8_lvt switch (2/0.15)
+  in `ota_stage2` now equalises o1p and o1n while `rst` is high. It opens with phi1, after
+  phi1e, and its channel charge goes to both sides alike. With it `o1_reset_mv` is below
+  1 uV and `memory_pct` below 2e-5 % at tt and ss_cold, and settling at tt went from 155 to
+  127 ns (`sh`, schematic).
+- **Half against full scale.** The `sh` bench compares half and full scale only after the
+  same previous sample, so that `linearity` measures the gain's dependence on amplitude alone.
 - **The common-mode loop through the sampling capacitors.** In hold the input common mode
   follows the output common mode through the capacitors, and the tail's output conductance
   turns that into first-stage current. This path is regenerative. At tt it has a loop gain
@@ -101,3 +106,5 @@ Currents and gm/Id are at tt; margins (Vds - Vdsat) are from the `ol` bench at s
 | the CM return ratio at vcmfb started at 180 deg | the regenerative path through the capacitors has a loop gain above one, so the return ratio at vcmfb has an open-loop right-half-plane pole | the CM loop broken at o1 in common mode |
 | every settling time read as the whole phase | the clock's complement switches one buffer delay before phi2's mid-edge and disturbs the output | the measurement stops 2 ns before that edge |
 | half-scale gain error 0.16 % away from full scale | the half-scale steps followed a sample of the other sign (memory, above) | compare steps after the same previous sample |
+| o1p - o1n still 0.30 V at the end of phi1 and 0.072 % memory of the previous sample (`sh`, tt) | the output short in phi1 throws o1 apart through Cc, and o1 relaxes only through the first stage's output resistance | an o1 equaliser (nfet_01v8_lvt 2/0.15) on `rst` in phi1, row `memory` |
+| 0.74 mV left on o1 at the end of phi1 at ss_cold (`sh`) | a 0.5/0.15 equaliser | 2/0.15 |
