@@ -49,12 +49,17 @@ XTR8 source_ref vbn vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 nf=1 ad=1.16 as=1.16
 XTR9 source_ref vbn vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XTR10 source_ref vbn vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
-* diode loads, long and narrow to cut the mirror error at high vdd
-XDS diode_sense diode_sense vdd vdd sky130_fd_pr__pfet_01v8_lvt w=6 l=2 nf=2 ad=1.74 as=1.74 pd=13.16 ps=13.16
-XDR diode_ref diode_ref vdd vdd sky130_fd_pr__pfet_01v8_lvt w=6 l=2 nf=2 ad=1.74 as=1.74 pd=13.16 ps=13.16
+* diode loads, two 3/2 units a side, long and narrow to cut the mirror error at high vdd
+XDS1 diode_sense diode_sense vdd vdd sky130_fd_pr__pfet_01v8_lvt w=3 l=2 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
+XDS2 diode_sense diode_sense vdd vdd sky130_fd_pr__pfet_01v8_lvt w=3 l=2 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
+XDR1 diode_ref diode_ref vdd vdd sky130_fd_pr__pfet_01v8_lvt w=3 l=2 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
+XDR2 diode_ref diode_ref vdd vdd sky130_fd_pr__pfet_01v8_lvt w=3 l=2 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
 
-* mirror, 1.5x the reference side
-XMM vcmfb diode_ref vdd vdd sky130_fd_pr__pfet_01v8_lvt w=9 l=2 nf=3 ad=2.61 as=2.61 pd=19.74 ps=19.74
+* mirror, three units against the reference side's two
+* Units, not one 3-finger device: the kit scales the corner threshold shift by total width.
+XMM1 vcmfb diode_ref vdd vdd sky130_fd_pr__pfet_01v8_lvt w=3 l=2 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
+XMM2 vcmfb diode_ref vdd vdd sky130_fd_pr__pfet_01v8_lvt w=3 l=2 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
+XMM3 vcmfb diode_ref vdd vdd sky130_fd_pr__pfet_01v8_lvt w=3 l=2 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
 
 * vcmfb diode, two load fingers at 15 uA
 XNV1 vcmfb vcmfb vss vss sky130_fd_pr__nfet_01v8 w=7.5 l=4 nf=1 ad=2.175 as=2.175 pd=15.58 ps=15.58

@@ -108,3 +108,4 @@ Currents and gm/Id are at tt; margins (Vds - Vdsat) are from the `ol` bench at s
 | half-scale gain error 0.16 % away from full scale | the half-scale steps followed a sample of the other sign (memory, above) | compare steps after the same previous sample |
 | o1p - o1n still 0.30 V at the end of phi1 and 0.072 % memory of the previous sample (`sh`, tt) | the output short in phi1 throws o1 apart through Cc, and o1 relaxes only through the first stage's output resistance | an o1 equaliser (nfet_01v8_lvt 2/0.15) on `rst` in phi1, row `memory` |
 | 0.74 mV left on o1 at the end of phi1 at ss_cold (`sh`) | a 0.5/0.15 equaliser | 2/0.15 |
+| the CMFB's pfet diodes (6/2, two fingers) and 1.5x mirror (9/2, three fingers) and the bias cascodes (40/1 and 36/1) were each one device | the kit scales the corner threshold shift by total width, so a 2:3 ratio of different widths is not 2:3 at ss and ff | every copy written as repeated units (3/2 pfet, 4/1 nfet) |
