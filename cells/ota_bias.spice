@@ -1,5 +1,11 @@
 * ota_bias: cascoded NMOS reference making the vbn and vbp bias lines
 .subckt ota_bias vdd vss ibias vbn vbp
+Xloop vdd vss ibias vbn vbp vbp ota_bias_loop
+.ends ota_bias
+
+* The vbp loop closes at the vbp units' gates, which come out on their own pin so that a
+* loop-break bench can open it there. ota_bias joins the two pins.
+.subckt ota_bias_loop vdd vss ibias vbn vbp vbp_units
 
 * reference, 10 vbn units at 1 uA each
 * Mirror devices are repeated W=4 nf=1 units because wide or multi-finger devices
@@ -60,10 +66,10 @@ XNCASP vcasp vbn vss vss sky130_fd_pr__nfet_01v8 w=7 l=4 nf=1 ad=2.03 as=2.03 pd
 * vbp units, 4 x 2 uA
 * Their drains are held 0.50 to 0.61 V below vdd, near the 0.5 V of the users. A plain
 * diode would sit at its Vsg (0.39 to 0.77 V over the corners) and miss by up to 5 %.
-XPSRC0 pdrain vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XPSRC1 pdrain vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XPSRC2 pdrain vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XPSRC3 pdrain vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XPSRC0 pdrain vbp_units vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XPSRC1 pdrain vbp_units vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XPSRC2 pdrain vbp_units vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XPSRC3 pdrain vbp_units vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 * drain-holding cascode, own well, quarter density for Vds margin at ff_hot
 XPCAS pcas_out vcasp pdrain pdrain sky130_fd_pr__pfet_01v8_lvt w=64 l=1 nf=4 ad=18.56 as=18.56 pd=130.3 ps=130.3
@@ -84,4 +90,4 @@ XRSHIFT vbp pcas_out vss sky130_fd_pr__res_high_po w=0.35 l=370
 * because the shift resistor and the pcas_out capacitance add a pole to the vbp loop.
 XCSHIFT pcas_out vbp sky130_fd_pr__cap_mim_m3_1 w=12 l=12
 
-.ends ota_bias
+.ends ota_bias_loop
