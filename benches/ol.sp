@@ -9,6 +9,16 @@ let offset_mv = -1000 * v(servo)
 echo "offset_mv = $&offset_mv"
 let tail_ua = 1e6 * abs(i(vcore))
 echo "tail_ua = $&tail_ua"
+
+* output CM against vocm at the operating point
+let vocm_err_mv = 1000 * abs((v(outp) + v(outn)) / 2 - v(vocm))
+let vocm_within_10mv = 0
+if vocm_err_mv <= 10
+  let vocm_within_10mv = 1
+end
+echo "vocm_err_mv = $&vocm_err_mv"
+echo "vocm_within_10mv = $&vocm_within_10mv"
+
 * core headroom from its nets, since extraction renumbers its devices
 let tail_vsd_mv = 1000 * (v(vdd) - v(xdut.xcore.tail))
 let o1_high = v(o1p)
@@ -37,8 +47,8 @@ if m1 < m0
   let sat_m7_mv = m1
 end
 echo "sat_m7_mv = $&sat_m7_mv"
-let m0 = 1000 * (abs(@m.xdut.xcmfb.xms.msky130_fd_pr__nfet_01v8_lvt[vds]) - abs(@m.xdut.xcmfb.xms.msky130_fd_pr__nfet_01v8_lvt[vdsat]))
-let m1 = 1000 * (abs(@m.xdut.xcmfb.xmr.msky130_fd_pr__nfet_01v8_lvt[vds]) - abs(@m.xdut.xcmfb.xmr.msky130_fd_pr__nfet_01v8_lvt[vdsat]))
+let m0 = 1000 * (abs(@m.xdut.xcmfb.xms1.msky130_fd_pr__nfet_01v8_lvt[vds]) - abs(@m.xdut.xcmfb.xms1.msky130_fd_pr__nfet_01v8_lvt[vdsat]))
+let m1 = 1000 * (abs(@m.xdut.xcmfb.xmr1.msky130_fd_pr__nfet_01v8_lvt[vds]) - abs(@m.xdut.xcmfb.xmr1.msky130_fd_pr__nfet_01v8_lvt[vdsat]))
 let sat_err_mv = m0
 if m1 < m0
   let sat_err_mv = m1

@@ -7,7 +7,7 @@
 Xbias vdd vss ibias vbn vbp ota_bias
 Xcore vdd_core vss inp inn o1p o1n vbp vcmfb ota_core
 Xstage2 vdd vss o1p_stage2 o1n_stage2 outp outn vbp rst ota_stage2
-Xcmfb vdd vss outp outn vocm vcmfb vbn ota_cmfb
+Xcmfb vdd vss outp outn vocm vcmfb vbp ota_cmfb
 
 * wire loads, from a floorplan estimate of 0.1 fF/um on metal 1 and 2
 Cw_o1p o1p vss 8f

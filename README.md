@@ -8,9 +8,9 @@ sampling capacitors and 2 pF of load a side, a 0.8 V differential step settled t
 ```
    ibias 10 uA                               vocm
         |                                      |
-   +----------+   vbn                   +-------------+
+   +----------+   vbp                   +-------------+
    | ota_bias |------------------------>|  ota_cmfb   |  Rcm || Ccm sense,
-   +----------+                         |             |  degenerated error pair
+   +----------+                         |             |  replica reference
         | vbp                           +-------------+
         |                                 ^    ^    | vcmfb (the whole NMOS load)
         v                                 |    |    v
@@ -27,14 +27,17 @@ reset level of the S/H, `vcmi` = 0.6 V. The second stage is an nfet_01v8_lvt com
 stage a side with a pfet_01v8_lvt source load, compensated by cap_mim_m3_1 Miller capacitors in
 series with res_high_po nulling resistors. The CMFB senses the output common mode through
 2 Mohm res_high_po resistors bypassed by MIM capacitors and drives the gate line of the whole
-first-stage NMOS load.
+first-stage NMOS load. Its reference current comes from a replica of the input branch (vbp
+units into pair fingers whose gates sit at two thirds of `vocm`), so that the loads' nominal
+current follows the tail's at every corner. `vocm` therefore sinks about 1 uA, and the
+replica assumes `vcmi` = 2/3 `vocm` as in the S/H.
 
 | Block | File | Ports |
 |---|---|---|
 | `ota_bias` | `cells/ota_bias.spice` | vdd vss ibias vbn vbp |
 | `ota_core` | `cells/ota_core.spice` | vdd vss inp inn o1p o1n vbp vcmfb |
 | `ota_stage2` | `cells/ota_stage2.spice` | vdd vss o1p o1n outp outn vbp rst |
-| `ota_cmfb` | `cells/ota_cmfb.spice` | vdd vss outp outn vocm vcmfb vbn |
+| `ota_cmfb` | `cells/ota_cmfb.spice` | vdd vss outp outn vocm vcmfb vbp |
 | `ota` (top) | `cells/ota.spice` | vdd vss ibias vocm inp inn outp outn rst |
 
 The `rst` input closes an nfet_01v8_lvt switch between o1p and o1n. It is asserted in the
@@ -67,8 +70,9 @@ corner is named. No layout has been drawn or extracted yet.
 The project adds rows of its own: `vcmi` at least 100 mV inside the pair's input window
 (182 mV at ss_cold, `icmr`), S/H switch resistance at most 2 kohm (1.56 kohm at ss_cold,
 `ron`), half-scale gain error within 0.05 % of full scale (0.0013 %, `sh`) the top plates at
-least 50 mV above ground (149 mV at ss_cold, `sh`), and the memory of the previous sample within
-the 0.05 % settling band (`sh`, row `memory`). `signoff/pending` lists what is not built yet.
+least 50 mV above ground (149 mV at ss_cold, `sh`), the memory of the previous sample within
+the 0.05 % settling band (`sh`, row `memory`), and at least 38 of 40 mismatch samples at
+ss_cold with the output CM within 10 mV of `vocm` (`ol`, row `vocm_mismatch`). `signoff/pending` lists what is not built yet.
 
 ## Use
 
