@@ -5,7 +5,8 @@ abate-skew flip-around S/H: 0.8 V differential steps of both signs, and half sca
 .include benches/lib/supplies.spice
 .option reltol=1e-4
 
-Xdut vdd 0 ibias vocm inp inn outp outn ota
+* the o1 equaliser opens with phi1, after phi1e
+Xdut vdd 0 ibias vocm inp inn outp outn ph1 ota
 Xsh vddd 0 vip vin vcmi ph1 ph1b ph1e ph2 ph2b inp inn outp outn sh_network
 
 * clocks: phi1 samples and resets, phi1e opens 1 ns before it, phi2 holds; 604 ns period
@@ -28,7 +29,7 @@ Rip vip_src vip 100
 Rin vin_src vin 100
 
 .control
-save outp outn ph2 inp inn
+save outp outn ph2 inp inn xdut.o1p xdut.o1n
 tran 0.1n 6050n 0 0.2n
 let vd = v(outp) - v(outn)
 let top_low = vecmin(v(inp))
@@ -43,7 +44,23 @@ let top_min_mv = top_low * 1000
 let top_max_mv = top_high * 1000
 echo "top_min_mv = $&top_min_mv"
 echo "top_max_mv = $&top_max_mv"
-linearize vd ph2
+
+let vo1 = v(xdut.o1p) - v(xdut.o1n)
+linearize vd ph2 vo1
+
+* o1 difference at the end of each phi1, 1 ns before phi1e opens the top plates
+* (the linearized grid is 0.1 ns from 0, so 198 ns is point 1980)
+let o1_reset_mv = 0
+let phase = 0
+while phase < 10
+  let point = 1980 + phase * 6040
+  let o1_end_mv = abs(vo1[point]) * 1000
+  if o1_end_mv > o1_reset_mv
+    let o1_reset_mv = o1_end_mv
+  end
+  let phase = phase + 1
+end
+echo "o1_reset_mv = $&o1_reset_mv"
 wrdata sh.dat vd ph2
 .endc
 .end
