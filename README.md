@@ -47,23 +47,23 @@ opened. Outside the S/H it is held low.
 ## Results
 
 All figures are from the schematic (the four blocks as transistors with estimated wire loads,
-in the S/H of kit switches and capacitors), made by `signoff run signoff/ota.toml`. Each is the
-worst over the five corners (tt; ss at 1.62 V and ff at 1.98 V, each at -40 and 85 C) unless a
+in the S/H of kit switches and capacitors), made by one `signoff sim signoff/ota.toml BENCH`
+run of each bench over the five corners. Each is the worst over the five corners (tt; ss at 1.62 V and ff at 1.98 V, each at -40 and 85 C) unless a
 corner is named. No layout has been drawn or extracted yet.
 
 | Row | Limit | Result | Bench |
 |---|---|---|---|
 | Open-loop DC gain | >= 66 dB | 71.3 dB (ff_hot) | `ol` |
 | Gain at typical (stretch) | >= 72 dB | 72.2 dB | `ol` |
-| Differential-loop phase margin | >= 55 deg | 77.3 deg (ff_hot) | `lb_dm` |
-| CM-loop phase margin | >= 50 deg | 54.0 deg (ff_hot) | `lb_cm` |
-| Settling to 0.05 % | <= 300 ns | 183 ns (ss_hot) | `sh` |
-| Held output against 0.8 V | <= 0.5 % | 0.14 % (ff_cold), 0.12 % at tt | `sh` |
-| Offset sigma, 100 samples at ss_cold | <= 2 mV | 0.97 mV | `ol` |
+| Differential-loop phase margin | >= 55 deg | 77.1 deg (ff_hot) | `lb_dm` |
+| CM-loop phase margin | >= 50 deg | 50.7 deg (ff_hot); ss_hot not measured, see below | `lb_cm` |
+| Settling to 0.05 % | <= 300 ns | 149 ns (ss_hot) | `sh` |
+| Held output against 0.8 V | <= 0.5 % | 0.050 % (ff_hot), 0.042 % at tt | `sh` |
+| Offset sigma, 100 samples at ss_cold | <= 2 mV | 1.22 mV | `ol` |
 | Samples of the first 40 with 66 dB and 6 mV | >= 38 | 40 | `ol` |
-| Output CM 10 us after power-up in hold | <= 10 mV | 8.96 mV (ss_cold) | `startup` |
-| Power at typical | <= 1 mW | 0.587 mW | `startup` |
-| Input noise at 100 kHz (stretch), estimated from .noise | <= 40 nV/rtHz | 26.1 nV/rtHz (ff_hot) | `noise` |
+| Output CM 10 us after power-up in hold | <= 10 mV | 2.18 mV (ss_cold) | `startup` |
+| Power at typical | <= 1 mW | 0.697 mW | `startup` |
+| Input noise at 100 kHz (stretch), estimated from .noise | <= 40 nV/rtHz | 26.0 nV/rtHz (ff_hot) | `noise` |
 | Offset shift under a 0.5 mV/um gradient | <= 0.25 mV | not built yet | `grad` |
 | Model against transistors on settling | <= 15 % | not built yet | `model` |
 
@@ -72,7 +72,14 @@ The project adds rows of its own: `vcmi` at least 100 mV inside the pair's input
 `ron`), half-scale gain error within 0.05 % of full scale (0.0013 %, `sh`) the top plates at
 least 50 mV above ground (149 mV at ss_cold, `sh`), the memory of the previous sample within
 the 0.05 % settling band (`sh`, row `memory`), and at least 38 of 40 mismatch samples at
-ss_cold with the output CM within 10 mV of `vocm` (`ol`, row `vocm_mismatch`). `signoff/pending` lists what is not built yet.
+ss_cold with the output CM within 10 mV of `vocm` (`ol`, row `vocm_mismatch`, 40 of 40),
+and at least 45 deg of phase margin in the vbp bias loop (`lb_vbp`, row `pm_vbp`, 104.4 deg
+at ff_hot).
+
+`lb_cm` fails to measure at ss_hot: the CM return ratio's dominant pole sits near 1 kHz, where
+the sweep starts, and its phase there is -45.4 deg, outside the +-45 deg that
+`tools/loopgain.py` accepts. A copy of that run swept from 10 Hz reads -2.5 deg at 10 Hz and
+62.0 deg of margin at 3.46 MHz. The sweep start is being moved. `signoff/pending` lists what is not built yet.
 
 ## Use
 

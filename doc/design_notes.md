@@ -135,3 +135,4 @@ Currents and gm/Id are at tt; margins (Vds - Vdsat) are from the `ol` bench at s
 | pm_cm 42 deg at ff_hot (`lb_cm`) | 3/4 diode and mirror units put a pole on diode_ref near 27 MHz | 3/2 units kept |
 | pm_cm 49.4 deg at ff_hot (`lb_cm`) | the eight-unit pair with 5 um of degeneration raised the CM crossover | 7 um (about 6 kohm) |
 | outputs latched at vdd in `startup` at ss_cold, and in 1 of 40 samples with half the degeneration | a degenerated sense-side diode cannot carry the whole tail current with the outputs high, so the reference side stayed on | the sense-side diodes undegenerated, the mirror resistors 4.4 % shorter to restore the balance |
+| `lb_cm` at ss_hot gave no margin: low-frequency phase -45.4 deg at 1 kHz | the CM loop's dominant pole sits near the 1 kHz sweep start, and the new CMFB moved it lower | none in the circuit: swept from 10 Hz the same run reads 62.0 deg at 3.46 MHz; the sweep start moves in `lb_cm` |
