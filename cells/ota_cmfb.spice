@@ -34,7 +34,7 @@ XMR7 diode_ref vocm source_ref vss sky130_fd_pr__nfet_01v8_lvt w=4 l=1 nf=1 ad=1
 XMR8 diode_ref vocm source_ref vss sky130_fd_pr__nfet_01v8_lvt w=4 l=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 * The tail is split and the two sources are joined through about 6 kohm, which sets the CM
-* transconductance with no DC drop at the sources. It holds the CM crossover at 4.4 MHz at
+* transconductance with no DC drop at the sources. It holds the CM crossover at 4.65 MHz at
 * tt, below the 4.9 MHz of the single 4/1 pair with 3 kohm that it replaced.
 XRD source_sense source_ref vss sky130_fd_pr__res_high_po w=0.35 l=7
 
