@@ -207,7 +207,7 @@ XRDR1 vdd s_xdr1 vss sky130_fd_pr__res_high_po w=0.35 l=43
 XDR2 diode_ref diode_ref s_xdr2 vdd sky130_fd_pr__pfet_01v8_lvt w=3 l=2 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
 XRDR2 vdd s_xdr2 vss sky130_fd_pr__res_high_po w=0.35 l=43
 
-* mirror, three units against the reference side's two, degenerated alike
+* mirror, six units against the reference side's two, degenerated alike
 * Its source resistors are 4.4 % shorter than the diodes'. This makes up for the error
 * pair's drains sitting 0.2 V apart and for the loads' lower Vds against the vcmfb diode.
 XMM1 vcmfb diode_ref s_xmm1 vdd sky130_fd_pr__pfet_01v8_lvt w=3 l=2 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
@@ -216,9 +216,19 @@ XMM2 vcmfb diode_ref s_xmm2 vdd sky130_fd_pr__pfet_01v8_lvt w=3 l=2 nf=1 ad=0.87
 XRMM2 vdd s_xmm2 vss sky130_fd_pr__res_high_po w=0.35 l=41.1
 XMM3 vcmfb diode_ref s_xmm3 vdd sky130_fd_pr__pfet_01v8_lvt w=3 l=2 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
 XRMM3 vdd s_xmm3 vss sky130_fd_pr__res_high_po w=0.35 l=41.1
+XMM4 vcmfb diode_ref s_xmm4 vdd sky130_fd_pr__pfet_01v8_lvt w=3 l=2 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
+XRMM4 vdd s_xmm4 vss sky130_fd_pr__res_high_po w=0.35 l=41.1
+XMM5 vcmfb diode_ref s_xmm5 vdd sky130_fd_pr__pfet_01v8_lvt w=3 l=2 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
+XRMM5 vdd s_xmm5 vss sky130_fd_pr__res_high_po w=0.35 l=41.1
+XMM6 vcmfb diode_ref s_xmm6 vdd sky130_fd_pr__pfet_01v8_lvt w=3 l=2 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
+XRMM6 vdd s_xmm6 vss sky130_fd_pr__res_high_po w=0.35 l=41.1
 
-* vcmfb diode, two load fingers at 15 uA
+* vcmfb diode, four load fingers at 30 uA
+* Twice the fingers and current of a 2:8 diode-to-load ratio, for the same CM loop gain,
+* move the vcmfb pole up. With two fingers pm_cm was 49.0 deg at ff_hot on the extracted core.
 XNV1 vcmfb vcmfb vss vss sky130_fd_pr__nfet_01v8 w=7.5 l=4 nf=1 ad=2.175 as=2.175 pd=15.58 ps=15.58
 XNV2 vcmfb vcmfb vss vss sky130_fd_pr__nfet_01v8 w=7.5 l=4 nf=1 ad=2.175 as=2.175 pd=15.58 ps=15.58
+XNV3 vcmfb vcmfb vss vss sky130_fd_pr__nfet_01v8 w=7.5 l=4 nf=1 ad=2.175 as=2.175 pd=15.58 ps=15.58
+XNV4 vcmfb vcmfb vss vss sky130_fd_pr__nfet_01v8 w=7.5 l=4 nf=1 ad=2.175 as=2.175 pd=15.58 ps=15.58
 
 .ends ota_cmfb
