@@ -46,54 +46,65 @@ opened. Outside the S/H it is held low.
 
 ## Results
 
-All figures are from the schematic (the four blocks as transistors with estimated wire loads,
-in the S/H of kit switches and capacitors), made by `signoff run signoff/ota.toml`. Each is the
-worst over the five corners (tt; ss at 1.62 V and ff at 1.98 V, each at -40 and 85 C) unless a
-corner is named. The core's layout is drawn and signed off on its own (`signoff/ota_core.toml`,
-see the design notes), but `signoff/ota.toml` still simulates its schematic.
+The figures are from the whole run `signoff run signoff/ota.toml`, in which every bench
+simulates the drawn core as extracted from its layout (`make layout`, capacitance only) and
+the other three blocks from their schematics with estimated wire loads between the blocks,
+in the S/H of kit switches and capacitors. Each is the worst over the five corners (tt; ss at
+1.62 V and ff at 1.98 V, each at -40 and 85 C) unless a corner is named.
 
 | Row | Limit | Result | Bench |
 |---|---|---|---|
 | Open-loop DC gain | >= 66 dB | 71.3 dB (ff_hot) | `ol` |
 | Gain at typical (stretch) | >= 72 dB | 72.2 dB | `ol` |
 | Differential-loop phase margin | >= 55 deg | 77.1 deg (ff_hot) | `lb_dm` |
-| CM-loop phase margin | >= 50 deg | 50.7 deg (ff_hot); ss_hot not measured, see below | `lb_cm` |
-| Settling to 0.05 % | <= 300 ns | 149 ns (ss_hot) | `sh` |
-| Held output against 0.8 V | <= 0.5 % | 0.050 % (ff_hot), 0.042 % at tt | `sh` |
-| Offset sigma, 100 samples at ss_cold | <= 2 mV | 1.22 mV | `ol` |
+| CM-loop phase margin | >= 50 deg | 52.1 deg (ff_hot) | `lb_cm` |
+| Settling to 0.05 % | <= 300 ns | 151 ns (ss_hot) | `sh` |
+| Held output against 0.8 V | <= 0.5 % | 0.063 % (ff_hot), 0.054 % at tt | `sh` |
+| Offset sigma, 100 samples at ss_cold | <= 2 mV | 1.21 mV | `ol` |
 | Samples of the first 40 with 66 dB and 6 mV | >= 38 | 40 | `ol` |
+| Offset shift under a 0.5 mV/um gradient | <= 0.25 mV | 0.023 mV (ff_cold) | `grad` |
 | Output CM 10 us after power-up in hold | <= 10 mV | 2.18 mV (ss_cold) | `startup` |
-| Power at typical | <= 1 mW | 0.697 mW | `startup` |
+| Power at typical | <= 1 mW | 0.724 mW | `startup` |
 | Input noise at 100 kHz (stretch), estimated from .noise | <= 40 nV/rtHz | 26.0 nV/rtHz (ff_hot) | `noise` |
-| Offset shift under a 0.5 mV/um gradient | <= 0.25 mV | not built yet | `grad` |
 | Model against transistors on settling | <= 15 % | not built yet | `model` |
 
-The project adds rows of its own: `vcmi` at least 100 mV inside the pair's input window
-(182 mV at ss_cold, `icmr`), S/H switch resistance at most 2 kohm (1.56 kohm at ss_cold,
-`ron`), half-scale gain error within 0.05 % of full scale (0.0013 %, `sh`) the top plates at
-least 50 mV above ground (149 mV at ss_cold, `sh`), the memory of the previous sample within
-the 0.05 % settling band (`sh`, row `memory`), and at least 38 of 40 mismatch samples at
-ss_cold with the output CM within 10 mV of `vocm` (`ol`, row `vocm_mismatch`, 40 of 40),
-and at least 45 deg of phase margin in the vbp bias loop (`lb_vbp`, row `pm_vbp`, 104.4 deg
-at ff_hot).
+The core's own configuration, `signoff run signoff/ota_core.toml`, ends SIGNOFF PASS: no DRC
+error in the kit's KLayout deck or Magic's full rules, an LVS match, and `gain_core` from
+71.3 dB (ff_hot) to 72.7 dB with the core extracted. The core is 45.7 by 55.9 um
+(2569 um2, `doc/ota_core_layout.png`).
 
-`lb_cm` fails to measure at ss_hot: the CM return ratio's dominant pole sits near 1 kHz, where
-the sweep starts, and its phase there is -45.4 deg, outside the +-45 deg that
-`tools/loopgain.py` accepts. A copy of that run swept from 10 Hz reads -2.5 deg at 10 Hz and
-62.0 deg of margin at 3.46 MHz. The sweep start is being moved. `signoff/pending` lists what is not built yet.
+The project adds rows of its own, all met at every corner:
+
+| Row | Limit | Result | Bench |
+|---|---|---|---|
+| `input_window`, `vcmi` inside the pair's input window | >= 100 mV | 182 mV (ss_cold) | `icmr` |
+| `switch_ron`, S/H switch resistance | <= 2 kohm | 1.56 kohm (ss_cold) | `ron` |
+| `linearity`, half-scale against full-scale gain error | <= 0.05 % | 0.0042 % (ss_hot) | `sh` |
+| `top_plate_floor`, lowest top-plate voltage | >= 50 mV | 226 mV (ss_cold) | `sh` |
+| `memory`, held output's memory of the previous sample | <= 0.05 % | 2.3e-6 % (ss_cold) | `sh` |
+| `vocm_mismatch`, first 40 samples at ss_cold with the output CM within 10 mV | >= 38 | 39 | `ol` |
+| `pm_vbp`, phase margin of the vbp bias loop | >= 45 deg | 104.4 deg (ff_hot) | `lb_vbp` |
+
+`make crossings` runs the shortest benches at fourteen crossings of the ranges, outside CI.
+Every row that they feed is met there; the table is in `doc/design_notes.md`. Two planted
+faults are caught in the whole run: a Miller capacitor tied to the other output fails
+`pm_diff`, and the pair's fingers grouped apart in the layout script (LVS still matches) fail
+`gradient`. `signoff/pending` lists what is not built yet: the Verilog-A model with its bench
+and row, and the sensing-resistor fault that comes with it.
 
 ## Use
 
 ```
 make sim      # the main job: the S/H at typical
 make check    # the tests and a whole signoff run on each configuration, as CI runs them
-make layout   # the drawn core, build/layout/ota_core.gds and a flat build/layout/ota_core.ext
-make layout-png   # doc/ota_core_layout.png from that GDS
 ```
 
-Both install the Python packages they use first (`tools/install_deps.sh`). `make icmr` and
-`make ron` print the input windows of the three pair types at ss_cold and the switch
-resistance at ss_cold and ss_hot.
+Both install the Python packages they use first (`tools/install_deps.sh`) and draw the core
+first (`make layout` writes `build/layout/ota_core.gds` and a flat extraction with the real net
+names, `build/layout/ota_core.ext`, which the gradient bench reads). `make layout-png` redraws
+`doc/ota_core_layout.png` from that GDS. `make icmr` and `make ron` print the input windows of
+the three pair types at ss_cold and the switch resistance at ss_cold and ss_hot, and `make
+crossings` runs the crossings.
 
 ## Tools
 

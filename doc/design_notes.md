@@ -1,8 +1,9 @@
 # Design notes
 
-These notes explain the first cut of abate-skew: why the pair is what it is, where the
-levels sit, and what went wrong on the way. Unless a figure names another run, it is from the
-schematic in the whole run `signoff run signoff/ota.toml`.
+These notes explain abate-skew: why the pair is what it is, where the levels sit, how the core
+is drawn, and what went wrong on the way. Unless a figure names another run, it is from the
+whole run `signoff run signoff/ota.toml`, with the drawn core extracted and the other three
+blocks from their schematics.
 
 ## Pair choice and input common mode
 
@@ -55,7 +56,10 @@ nfet_01v8_lvt alone (2/0.15): 1.07 kohm at ss_cold and 1.39 kohm at ss_hot at 0.
 | CMFB error pair | 10 uA | 17 | 79 mV | nfet_01v8_lvt, eight 4/1 a side |
 | CMFB tail, reference units | 10 uA a side | 16 | 221 mV | nfet_01v8 4/4 |
 
-Currents and gm/Id are at tt; margins (Vds - Vdsat) are from the `ol` bench at ss_cold.
+Currents and gm/Id are at tt; margins (Vds - Vdsat) are from the `ol` bench at ss_cold. The
+margins of the core's devices are those of the first cut's schematic, because the extracted
+core's devices are renumbered and cannot be probed. `ol` now prints the core's headroom from
+its nets instead: at ss_cold the tail has 253 mV of Vsd and the pair 796 mV.
 
 ## Layout
 
@@ -133,6 +137,38 @@ It prints each direction's shift against the first run and the worst magnitude a
 residue is left, the same for +x and -x. Grouped fingers (the layout fault) move the offset
 by the distance between the two sides' centroids times g.
 
+## Crossings
+
+`make crossings` runs `ol`, `lb_dm`, `lb_cm`, `sh` and `startup` once at fourteen crossings of
+the specification's ranges, with the configuration `crossings/ota.toml` (outside `signoff/`,
+so CI does not run it). The table is from that run (`build/crossings/spec/values.csv`), with
+the drawn core extracted and the other blocks from their schematics. Every row of the
+specification that these benches feed is met at every crossing. The stretch gain of 72 dB,
+which is only asked at typical, is missed at seven of them (70.0 dB worst, fs at 1.62 V, 85 C).
+
+| Crossing | Conditions | Gain (dB) | pm_diff (deg) | pm_cm (deg) | Settling (ns) | Held error (%) | Output CM (mV) | Memory (%) |
+|---|---|---|---|---|---|---|---|---|
+| ff_lv_cold | ff, 1.62 V, -40 C | 72.14 | 78.1 | 56.2 | 109.8 | 0.061 | 0.98 | 7.8e-07 |
+| ff_lv_hot | ff, 1.62 V, 85 C | 70.73 | 76.5 | 53.1 | 124.0 | 0.074 | 0.16 | 4.8e-07 |
+| ss_hv_cold | ss, 1.98 V, -40 C | 72.85 | 83.1 | 66.3 | 128.1 | 0.046 | 0.34 | 1.2e-04 |
+| ss_hv_hot | ss, 1.98 V, 85 C | 72.33 | 80.0 | 63.2 | 147.5 | 0.049 | 1.19 | 2.8e-07 |
+| sf_lv_cold | sf, 1.62 V, -40 C | 71.86 | 79.7 | 63.6 | 118.2 | 0.058 | 4.61 | 4.7e-05 |
+| sf_lv_hot | sf, 1.62 V, 85 C | 71.30 | 77.5 | 61.8 | 131.1 | 0.063 | 4.42 | 5.4e-07 |
+| sf_hv_cold | sf, 1.98 V, -40 C | 72.46 | 80.9 | 62.0 | 113.3 | 0.051 | 0.08 | 5.7e-07 |
+| sf_hv_hot | sf, 1.98 V, 85 C | 71.86 | 78.2 | 58.8 | 130.9 | 0.055 | 0.79 | 4.7e-07 |
+| fs_lv_cold | fs, 1.62 V, -40 C | 72.30 | 80.1 | 61.2 | 126.2 | 0.056 | 0.89 | 2.3e-07 |
+| fs_lv_hot | fs, 1.62 V, 85 C | 70.00 | 78.2 | 58.5 | 143.5 | 0.074 | 0.04 | 3.3e-07 |
+| fs_hv_cold | fs, 1.98 V, -40 C | 72.81 | 81.3 | 60.6 | 121.7 | 0.050 | 0.92 | 6.4e-06 |
+| fs_hv_hot | fs, 1.98 V, 85 C | 70.57 | 79.0 | 57.6 | 140.8 | 0.063 | 2.21 | 1.6e-07 |
+| ss_rc_low | ss, 1.62 V, -40 C, res and cap low | 72.28 | 75.9 | 55.8 | 104.4 | 0.058 | 1.56 | 3.7e-06 |
+| ff_rc_high | ff, 1.98 V, 85 C, res and cap high | 71.35 | 80.9 | 63.9 | 154.9 | 0.055 | 1.61 | 8.5e-06 |
+
+The output CM column is `startup.vocm_err_mv`, the held error is `sh.gain_err_pct` and the
+memory is `sh.memory_pct`. Before the repairs of the reset, the output CM and the unit copies,
+the first cut read 10.4 to 17 mV of output CM at four of these crossings (sf at both ends, fs
+hot, ss at 1.98 V hot), and `lb_cm` failed at ss, 1.98 V, 85 C, where its 1 kHz sweep start
+read -45.9 deg.
+
 ## Behaviour worth knowing
 
 - **Output common mode.** The CMFB sets the load current, so the output CM sits off `vocm` by
@@ -153,8 +189,16 @@ by the distance between the two sides' centroids times g.
   units against the replica's (about 1.9 % of current), of the mirror (0.9 %), of the vcmfb
   diode against the loads (0.6 %) and the error pair's offset. These are sigmas over 40
   samples at ss_cold of an operating-point run that printed the branch currents, on the
-  schematic before the last trim. With everything in, `ol` at ss_cold puts 40 of 40 samples
-  within 10 mV (9.3 mV worst) and `startup` 38 of 40 (10.7 mV worst).
+  schematic before the last trim. With the extracted core, the vcmfb diode doubled (below)
+  and everything else in, `ol` at ss_cold puts 39 of the first 40 samples within 10 mV, with
+  a sigma of 2.8 mV and 12.8 mV worst over 100 samples, and `startup` spreads from 0.2 to
+  14.7 mV over 40 samples (`signoff sim signoff/ota.toml ol --corner ss_cold` and `startup
+  --samples 40`). Without mismatch `startup` reads 2.18 mV at worst (ss_cold).
+- **The CM loop's second pole.** The vcmfb node carries the eight L = 4 load gates. With the
+  replica CMFB and the extracted core, pm_cm was 49.0 deg at ff_hot. The vcmfb diode is now
+  four load fingers at 30 uA fed by a six-unit mirror, twice the diode's transconductance for
+  the same loop gain, so the crossover stays at 4.65 MHz (tt) and pm_cm is 52.1 deg at ff_hot.
+  The extra 15 uA costs 27 uW.
 - **Reset of the OTA in phi1.** In phi1 the output switch shorts outp to outn, and the step
   that this puts through the Miller capacitors throws o1 apart. Without help o1 relaxes only
   through the first stage's output resistance, so at the end of phi1 o1p - o1n was still
