@@ -19,6 +19,55 @@ ROWS = {
 }
 
 
+EXT_HEADER = """timestamp 0
+version 8.3
+tech sky130A
+style ngspice()
+scale 1000 1 500000
+port "inp" 1 0 600 0 600 m1
+port "inn" 2 0 -600 0 -600 m1
+port "o1p" 3 0 300 0 300 m2
+port "o1n" 4 0 -300 0 -300 m2
+port "vg" 5 0 -1500 0 -1500 m1
+port "vss" 6 0 -2500 0 -2500 m2
+substrate "VSUBS" 0 0 -1073741817 -1073741817 space 0 0 0 0
+"""
+
+# each row: model, gate's lower-left x of finger 0, y, l, w, body, source, gates and drains of A and B
+PAIR = ("sky130_fd_pr__pfet_01v8_lvt", -100, -400, 200, 800, "a_0_0#", "a_0_0#",
+        {"A": ("inp", "o1p"), "B": ("inn", "o1n")})
+LOAD = ("sky130_fd_pr__nfet_01v8", -200, -2200, 400, 400, "VSUBS", "vss",
+        {"A": ("vg", "o1p"), "B": ("vg", "o1n")})
+
+
+def row_lines(row, order):
+    """Device lines of one row, 2 um apart, drains and sources alternating as in an abutted row."""
+    model, x, y, length, width, body, source, nets = row
+    lines = []
+    for i, side in enumerate(order):
+        gate, drain = nets[side]
+        left, right = (drain, source) if i % 2 == 0 else (source, drain)
+        left_area = "23200,916" if i == 0 else "11600,458"
+        right_area = "23200,916" if i == len(order) - 1 else "11600,458"
+        x0 = x + 400 * i
+        lines.append(f'device msubckt {model} {x0} {y} {x0 + 1} {y + 1} l={length} w={width} '
+                     f'"{body}" "{gate}" {2 * length} 0 '
+                     f'"{left}" {width} {left_area} "{right}" {width} {right_area}')
+    return lines
+
+
+def ext_text(case):
+    """A hand-built flattened .ext of the test row, for the orders in ROWS."""
+    pair_order, load_order = ROWS[case]
+    return EXT_HEADER + "\n".join(row_lines(PAIR, pair_order) + row_lines(LOAD, load_order)) + "\n"
+
+
+def ext_file(folder, case):
+    path = folder / f"{case}.ext"
+    path.write_text(ext_text(case))
+    return path
+
+
 def figures(text):
     return {k: float(v) for k, v in re.findall(r"^(\w+) = (\S+)\s*$", text, re.M)}
 
@@ -43,7 +92,7 @@ def sources(text):
 
 def write(tmp_path, case, direction):
     text, table, centre = gradient.gradient_netlist(
-        CASES / f"{case}.ext", CASES / "row.spice", "row", GATES, SLOPE, direction)
+        ext_file(tmp_path, case), CASES / "row.spice", "row", GATES, SLOPE, direction)
     (tmp_path / "row_grad.spice").write_text(text)
     return text, table, centre
 
@@ -184,13 +233,14 @@ def run_main(tmp_path, ext, netlist, cell="row"):
 
 
 def test_main_writes_the_copy(tmp_path):
-    assert run_main(tmp_path, CASES / "row_aabb_pair.ext", CASES / "row.spice") == 0
+    assert run_main(tmp_path, ext_file(tmp_path, "row_aabb_pair"), CASES / "row.spice") == 0
     assert len(sources((tmp_path / "out.spice").read_text())) == 16
 
 
 def edited(tmp_path, name, source, change):
+    text = ext_text("row_abba") if source == "row_abba.ext" else (CASES / source).read_text()
     path = tmp_path / name
-    path.write_text(change((CASES / source).read_text()))
+    path.write_text(change(text))
     return path
 
 
@@ -219,6 +269,8 @@ def test_bad_inputs_fail(tmp_path, capsys, ext, netlist, message):
     for name in (ext, netlist):
         if name in cases:
             paths.append(edited(tmp_path, name, *cases[name]))
+        elif name == "row_abba.ext":
+            paths.append(ext_file(tmp_path, "row_abba"))
         else:
             paths.append(CASES / name)
     assert run_main(tmp_path, *paths) == 1
@@ -235,10 +287,10 @@ def test_count_mismatch_names_the_groups(tmp_path, capsys):
 
 
 def test_unknown_cell_and_gate_fail(tmp_path, capsys):
-    assert run_main(tmp_path, CASES / "row_abba.ext", CASES / "row.spice", cell="nocell") == 1
+    assert run_main(tmp_path, ext_file(tmp_path, "row_abba"), CASES / "row.spice", cell="nocell") == 1
     assert "no subcircuit nocell" in capsys.readouterr().err
     with pytest.raises(gradient.GradientError, match="no finger has its gate on vcmfb"):
-        gradient.gradient_netlist(CASES / "row_abba.ext", CASES / "row.spice", "row",
+        gradient.gradient_netlist(ext_file(tmp_path, "row_abba"), CASES / "row.spice", "row",
                                   ["inp", "inn", "vcmfb"], SLOPE, "+x")
 
 
@@ -272,5 +324,5 @@ def test_bench_needs_every_block(bench, tmp_path, monkeypatch, capsys):
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
     monkeypatch.setenv("SIGNOFF_HEADER", str(tmp_path / "header.spice"))
     monkeypatch.setenv("SIGNOFF_NETLIST", str(CASES.parent.parent / "cells" / "ota_core.spice"))
-    assert bench.main(["--ext", str(CASES / "row_abba.ext")]) == 1
+    assert bench.main(["--ext", str(ext_file(tmp_path, "row_abba"))]) == 1
     assert "does not define ota_bias, ota_stage2, ota_cmfb" in capsys.readouterr().err
