@@ -259,6 +259,7 @@ read -45.9 deg.
 | pm_cm 49.4 deg at ff_hot (`lb_cm`) | the eight-unit pair with 5 um of degeneration raised the CM crossover | 7 um (about 6 kohm) |
 | outputs latched at vdd in `startup` at ss_cold, and in 1 of 40 samples with half the degeneration | a degenerated sense-side diode cannot carry the whole tail current with the outputs high, so the reference side stayed on | the sense-side diodes undegenerated, the mirror resistors 4.4 % shorter to restore the balance |
 | `lb_cm` at ss_hot gave no margin: phase -45.4 deg at the 1 kHz sweep start | the CM loop's dominant pole sits near 1 kHz, and the replica CMFB moved it lower | the loop-break benches sweep from 1 Hz, with an inductive top-plate DC path, and `tools/loopgain.py` takes the DC phase from a one-pole fit to the first two points |
+| pm_cm 49.0 deg at ff_hot on the extracted core (`lb_cm`), 50.7 deg on the schematic | the vcmfb pole, about 1.7 pF of load gates on a two-finger diode, and the extracted core's capacitance on o1 and the tail | a four-finger vcmfb diode at 30 uA with a six-unit mirror, the same loop gain: 52.1 deg |
 | every bounding box that the script read from a generated finger was one internal unit | a helper proc named `snap` replaced Magic's own `snap` command | the helper renamed |
 | mcon spacing (mcon.2) and met1 width at the four corners of the guard ring | the ring's mcon strips on all four sides meet at the corners | mcon and m1 on the ring's left and right sides only, where the tail rail lands |
 | port labels drawn over a whole gate bar were moved onto via1 and via2 | Magic moves a label whose box covers a via onto the via's type | each label on a 0.1 um box between two vias |
