@@ -76,14 +76,14 @@ XRT30 rep_tail vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=1 nf=1 ad=1.16 as=1
 XRV1 vocm rep_level vss sky130_fd_pr__res_high_po w=0.35 l=323
 XRV2 rep_level rep_mid vss sky130_fd_pr__res_high_po w=0.35 l=323
 XRV3 rep_mid vss vss sky130_fd_pr__res_high_po w=0.35 l=323
-XRP1 rep_gate rep_level rep_tail rep_tail sky130_fd_pr__pfet_01v8_lvt w=25 l=1.5 nf=1 ad=7.25 as=7.25 pd=50.58 ps=50.58
-XRP2 rep_gate rep_level rep_tail rep_tail sky130_fd_pr__pfet_01v8_lvt w=25 l=1.5 nf=1 ad=7.25 as=7.25 pd=50.58 ps=50.58
-XRP3 rep_gate rep_level rep_tail rep_tail sky130_fd_pr__pfet_01v8_lvt w=25 l=1.5 nf=1 ad=7.25 as=7.25 pd=50.58 ps=50.58
-XRP4 rep_gate rep_level rep_tail rep_tail sky130_fd_pr__pfet_01v8_lvt w=25 l=1.5 nf=1 ad=7.25 as=7.25 pd=50.58 ps=50.58
-XRP5 rep_gate rep_level rep_tail rep_tail sky130_fd_pr__pfet_01v8_lvt w=25 l=1.5 nf=1 ad=7.25 as=7.25 pd=50.58 ps=50.58
-XRP6 rep_gate rep_level rep_tail rep_tail sky130_fd_pr__pfet_01v8_lvt w=25 l=1.5 nf=1 ad=7.25 as=7.25 pd=50.58 ps=50.58
-XRP7 rep_gate rep_level rep_tail rep_tail sky130_fd_pr__pfet_01v8_lvt w=25 l=1.5 nf=1 ad=7.25 as=7.25 pd=50.58 ps=50.58
-XRP8 rep_gate rep_level rep_tail rep_tail sky130_fd_pr__pfet_01v8_lvt w=25 l=1.5 nf=1 ad=7.25 as=7.25 pd=50.58 ps=50.58
+XRF1 rep_gate rep_level rep_tail rep_tail sky130_fd_pr__pfet_01v8_lvt w=25 l=1.5 nf=1 ad=7.25 as=7.25 pd=50.58 ps=50.58
+XRF2 rep_gate rep_level rep_tail rep_tail sky130_fd_pr__pfet_01v8_lvt w=25 l=1.5 nf=1 ad=7.25 as=7.25 pd=50.58 ps=50.58
+XRF3 rep_gate rep_level rep_tail rep_tail sky130_fd_pr__pfet_01v8_lvt w=25 l=1.5 nf=1 ad=7.25 as=7.25 pd=50.58 ps=50.58
+XRF4 rep_gate rep_level rep_tail rep_tail sky130_fd_pr__pfet_01v8_lvt w=25 l=1.5 nf=1 ad=7.25 as=7.25 pd=50.58 ps=50.58
+XRF5 rep_gate rep_level rep_tail rep_tail sky130_fd_pr__pfet_01v8_lvt w=25 l=1.5 nf=1 ad=7.25 as=7.25 pd=50.58 ps=50.58
+XRF6 rep_gate rep_level rep_tail rep_tail sky130_fd_pr__pfet_01v8_lvt w=25 l=1.5 nf=1 ad=7.25 as=7.25 pd=50.58 ps=50.58
+XRF7 rep_gate rep_level rep_tail rep_tail sky130_fd_pr__pfet_01v8_lvt w=25 l=1.5 nf=1 ad=7.25 as=7.25 pd=50.58 ps=50.58
+XRF8 rep_gate rep_level rep_tail rep_tail sky130_fd_pr__pfet_01v8_lvt w=25 l=1.5 nf=1 ad=7.25 as=7.25 pd=50.58 ps=50.58
 
 
 * reference, 60 units of 4/4 at 1 uA under a cascode whose gate is on vocm
