@@ -2,9 +2,10 @@ SIGNOFF ?= signoff
 PDK_ROOT ?= /opt/pdk
 MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 PYTHON_EXE ?= /opt/eda/bin/python3
+OPENVAF ?= openvaf
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all deps sim check test signoff layout layout-png icmr ron crossings clean
+.PHONY: all deps sim check test signoff layout layout-png model icmr ron crossings clean
 
 all: check
 
@@ -39,6 +40,11 @@ layout:
 # picture of the drawn core for the documents
 layout-png: layout
 	$(PYTHON_EXE) layout/plot_layout.py build/layout/ota_core.gds doc/ota_core_layout.png
+
+# behavioural model for system decks
+model:
+	mkdir -p build/model
+	$(OPENVAF) model/ota.va -o build/model/ota.osdi
 
 # input window of the pair types at 1.62 V, ss, -40 C
 icmr: deps layout

@@ -106,6 +106,75 @@ names, `build/layout/ota_core.ext`, which the gradient bench reads). `make layou
 the three pair types at ss_cold and the switch resistance at ss_cold and ss_hot, and `make
 crossings` runs the crossings.
 
+## Behavioural model
+
+System decks that are too long for the transistors (linearity, long spectra) use `ota_va`, a
+Verilog-A model of the whole OTA in `model/ota.va`. Its ports are those of the transistor top
+`ota`, in the same order. `make model` compiles it with OpenVAF into `build/model/ota.osdi`,
+which ngspice loads through OSDI. The parameters are fitted per corner from block runs by
+`model/fit.py`, which writes a file `ota_model.spice` holding the `.model` card and a
+subcircuit `ota_model`. `signoff sim signoff/ota.toml model --corner tt` leaves the one for tt
+in its run folder, as `build/signoff/ota/spec/model/tt/ota_model.spice`. A deck then swaps the
+transistor OTA for the model by instantiating `ota_model` instead of `ota`:
+
+```
+* S/H on the behavioural OTA at tt
+.include build/signoff/ota/spec/model/tt/ota_model.spice
+...
+Xdut vdd 0 ibias vocm inp inn outp outn rst ota_model
+...
+.control
+pre_osdi build/model/ota.osdi
+set num_threads=1
+tran 0.1n 2u
+.endc
+.end
+```
+
+Run it from the top of the project after `make model`, since both paths are relative.
+
+Each side of the model is the half circuit of a two-stage Miller amplifier. The first stage
+drives a current i1 out of o1p and into o1n, so o1p falls as vid rises, and the equaliser
+conducts grst between o1p and o1n:
+
+```
+vid  = V(inp) - V(inn) + vos
+i1   = i1max * tanh(gm1 * vid / (2 * i1max))
+grst = (1 + tanh((V(rst) - V(vdd) / 2) / 50 mV)) / (2 * ron_rst)
+```
+
+The o1 nodes are internal and sit at 0 V from vss at balance. Each drives its side's output
+through gm2, inverting, with the Miller capacitor and its nulling resistor from o1 to the output
+of the same side. At DC, V(outp) - V(outn) = A0 * vid with A0 = gm1 * r1 * gm2 * r2. The
+unity-gain frequency is near gm1 / (2 pi cc), each output slews at i1max / cc, and the
+equaliser is half on at V(vdd) / 2. There are no events (`cross`, `timer`, `transition`, `@`
+blocks), because OpenVAF compiles them and simulates them wrongly. Every model current except
+that of the input capacitors returns to vss, so no DC current flows into `vocm`, `inp` or `inn`.
+
+| Parameter | Unit | Meaning |
+|---|---|---|
+| `vos` | V | input offset, a source in series with `inp` (the `ol` bench's `offset_mv` / 1000) |
+| `gm1` | S | first-stage transconductance, gm1 * vid / 2 into each o1 node for small vid |
+| `i1max` | A | largest first-stage current into each o1 node, half the tail current |
+| `r1` | ohm | differential-mode resistance of each o1 node |
+| `r1cm` | ohm | common-mode resistance of each o1 node |
+| `c1` | F | capacitance of each o1 node to vss, Cc not included |
+| `gm2` | S | second-stage transconductance of each side, o1p to outp |
+| `r2` | ohm | output resistance of each side, returned to V(vocm) with its current going to vss |
+| `c2` | F | output capacitance of each side to vss, Cc and the load not included |
+| `cc` | F | Miller capacitor of each side, o1p to outp in series with `rz` |
+| `rz` | ohm | nulling resistor of the Miller zero |
+| `cin` | F | input capacitance of each side to the pair's common source, a node that follows the inputs' mean |
+| `gcm` | S | CM error transconductance, gcm * ((V(outp) + V(outn)) / 2 - V(vocm)) into each o1 node |
+| `ron_rst` | ohm | on-resistance of the o1 equaliser while `rst` is high |
+| `idd` | A | supply current from vdd to vss |
+| `rbias` | ohm | resistance of the `ibias` pin to vss at the operating point |
+
+The input capacitance must be fitted with care, because it sets the S/H's feedback factor in
+hold, 1 pF / (1 pF + cin), and with it the settling. `tests/test_model_va.py` compiles the model
+and runs it in small decks of ideal sources (`tests/cases/model_*.sp`), checking gain, offset,
+slew, poles, reset, the CM loop and the input current against their known answers.
+
 ## Tools
 
 - `signoff`, the project's sign-off command, on the machine image. Its last line is the
@@ -113,6 +182,7 @@ crossings` runs the crossings.
   is on `signoff/pending`.
 - ngspice 45 and the SKY130 kit (`sky130A` under `$PDK_ROOT`, with `sky130_fd_pr` and
   `sky130_fd_sc_hd`).
+- OpenVAF (`openvaf`) for the behavioural model.
 - Magic and KLayout (with its Python module in `/opt/eda/bin/python3`, for the layout picture).
 - Python 3 with numpy and pytest, and GNU make.
 
