@@ -13,7 +13,7 @@ deps:
 	@bash tools/install_deps.sh
 
 # the main job: the S/H at the typical corner
-sim: deps layout
+sim: deps layout model
 	$(SIGNOFF) sim signoff/ota.toml sh --corner tt
 
 # what CI runs
@@ -22,7 +22,7 @@ check: test signoff
 test: deps
 	python3 -m pytest -q tests
 
-signoff: deps layout
+signoff: deps layout model
 	@set -e; for config in $(CONFIGS); do \
 		echo "== signoff run $$config"; \
 		$(SIGNOFF) run $$config; \

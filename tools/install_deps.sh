@@ -3,7 +3,7 @@
 set -euo pipefail
 
 missing=()
-for tool in ngspice signoff make magic; do
+for tool in ngspice signoff make magic openvaf; do
     command -v "$tool" >/dev/null || missing+=("$tool")
 done
 if [ ${#missing[@]} -gt 0 ]; then

@@ -1,0 +1,157 @@
+#!/usr/bin/env python3
+"""The Verilog-A model, fitted from block runs at this corner, against the transistor S/H."""
+import os
+import re
+import subprocess
+import sys
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT / "tools"))
+sys.path.insert(0, str(ROOT / "model"))
+
+from fit import FitError, fit_corner, worse_error, write_model  # noqa: E402
+from settle import SettleError, measure, read_trace  # noqa: E402
+from wrdata import DataError  # noqa: E402
+
+BLOCKS = ["ota_bias", "ota_core", "ota_stage2", "ota_cmfb"]
+OSDI = ROOT / "build/model/ota.osdi"
+SOURCE = ROOT / "model/ota.va"
+CELLS = "sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"
+TIMEOUT_S = 1200
+
+# one full-scale step of each sign, each from the reset
+TARGETS = [0.8, -0.8]
+SIGNS = {0.8: "pos", -0.8: "neg"}
+
+DECK = """abate-skew flip-around S/H, {label}
+.include {header}
+{includes}
+.include {cells}
+.include {root}/benches/lib/sh_switches.spice
+.include {root}/benches/lib/sh_network.spice
+.include {root}/benches/lib/supplies.spice
+.include {root}/benches/lib/sh_clocks.spice
+.option reltol=1e-4
+
+Xdut vdd 0 ibias vocm inp inn outp outn ph1 {dut}
+Xsh vddd 0 vip vin vcmi ph1 ph1b ph1e ph2 ph2b inp inn outp outn sh_network
+
+* +0.8 V sampled in the first phi1, -0.8 V in the second
+Vip vip_src 0 PWL(0 1.3 404n 1.3 404.5n 0.5)
+Vin vin_src 0 PWL(0 0.5 404n 0.5 404.5n 1.3)
+Rip vip_src vip 100
+Rin vin_src vin 100
+
+.control
+set num_threads=1
+save outp outn ph2
+tran 0.1n 1230n 0 0.2n
+let vd = v(outp) - v(outn)
+linearize vd ph2
+wrdata {data} vd ph2
+.endc
+.end
+"""
+
+# the start-up settings of signoff's own deck runs, and the model's library
+SPICEINIT = """set num_threads=1
+set ng_nomodcheck
+set norefvalue
+set numdgt=10
+set ngbehavior=hsa
+osdi {osdi}
+"""
+
+
+class BenchError(Exception):
+    pass
+
+
+def environment(name):
+    value = os.environ.get(name)
+    if not value:
+        raise BenchError(f"{name} is not set: run this bench through signoff")
+    return value
+
+
+def check_model():
+    if not OSDI.is_file():
+        raise BenchError(f"{OSDI} is missing: run make model")
+    if OSDI.stat().st_mtime < SOURCE.stat().st_mtime:
+        raise BenchError(f"{OSDI} is older than {SOURCE}: run make model")
+
+
+def check_blocks(netlist):
+    text = Path(netlist).read_text()
+    missing = [block for block in BLOCKS
+               if not re.search(rf"^\.subckt\s+{block}\s", text, re.M | re.I)]
+    if missing:
+        raise BenchError(f"{netlist} does not define {', '.join(missing)}: "
+                         f"the bench's cell must list {', '.join(BLOCKS)}")
+
+
+def run_sh(folder, name, label, header, includes, dut):
+    deck = folder / f"{name}.sp"
+    data = f"{name}.dat"
+    cells = Path(environment("PDK_ROOT")) / CELLS
+    deck.write_text(DECK.format(label=label, header=header, includes=includes, cells=cells,
+                                root=ROOT, dut=dut, data=data))
+    (folder / data).unlink(missing_ok=True)
+    try:
+        done = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, capture_output=True,
+                              text=True, timeout=TIMEOUT_S)
+    except FileNotFoundError:
+        raise BenchError("ngspice is not on PATH")
+    except subprocess.TimeoutExpired:
+        raise BenchError(f"{deck.name}: ngspice timed out after {TIMEOUT_S} s")
+    log = done.stdout + done.stderr
+    (folder / f"{name}.log").write_text(log)
+    if done.returncode != 0:
+        raise BenchError(f"{deck.name}: ngspice exited with {done.returncode}, see {name}.log")
+    errors = re.findall(r"^\s*error.*$", log, re.M | re.I)
+    if errors:
+        raise BenchError(f"{deck.name}: {errors[0].strip()}")
+    time, value, clock = read_trace(folder / data)
+    _, steps = measure(time, value, clock, TARGETS, 0.8, 0.4e-3, 20e-9, 2e-9)
+    return {step.target: step.settling * 1e9 for step in steps}
+
+
+def main():
+    try:
+        folder = Path(environment("SIGNOFF_DIR"))
+        header = environment("SIGNOFF_HEADER")
+        netlist = environment("SIGNOFF_NETLIST")
+        corner = environment("SIGNOFF_CORNER")
+        check_blocks(netlist)
+        check_model()
+        (folder / ".spiceinit").write_text(SPICEINIT.format(osdi=OSDI))
+
+        params, figures = fit_corner(folder, header, netlist)
+        card = folder / "ota_model.spice"
+        write_model(params, card, corner)
+
+        transistor = run_sh(folder, "sh_transistor", "transistor OTA", header,
+                            f".include {netlist}\n.include {ROOT}/cells/ota.spice", "ota")
+        model = run_sh(folder, "sh_model", "Verilog-A OTA fitted at this corner", header,
+                       f".include {card}", "ota_model")
+        errors = {target: abs(model[target] - transistor[target]) / transistor[target] * 100
+                  for target in TARGETS}
+        worst = worse_error(list(errors.values()))
+    except (OSError, ValueError, FitError, SettleError, DataError, BenchError) as error:
+        print(f"model: {error}", file=sys.stderr)
+        return 1
+
+    for name, number in figures.items():
+        print(f"{name} = {number:.6g}")
+    for target in TARGETS:
+        sign = SIGNS[target]
+        print(f"settle_transistor_{sign}_ns = {transistor[target]:.5g}")
+        print(f"settle_model_{sign}_ns = {model[target]:.5g}")
+        print(f"settle_err_{sign}_pct = {errors[target]:.4g}")
+    print(f"settle_err_pct = {worst:.4g}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
