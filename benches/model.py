@@ -1,6 +1,5 @@
 #!/usr/bin/env python3
 """The Verilog-A model, fitted from block runs at this corner, against the transistor S/H."""
-import os
 import re
 import subprocess
 import sys
@@ -10,14 +9,13 @@ ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT / "tools"))
 sys.path.insert(0, str(ROOT / "model"))
 
-from fit import FitError, fit_corner, worse_error, write_model  # noqa: E402
+from fit import fit_corner, kit_cells, worse_error, write_model  # noqa: E402
+from grad import SPICEINIT, BenchError, check_blocks, environment  # noqa: E402
 from settle import SettleError, measure, read_trace  # noqa: E402
 from wrdata import DataError  # noqa: E402
 
-BLOCKS = ["ota_bias", "ota_core", "ota_stage2", "ota_cmfb"]
 OSDI = ROOT / "build/model/ota.osdi"
 SOURCE = ROOT / "model/ota.va"
-CELLS = "sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"
 TIMEOUT_S = 1200
 
 # one full-scale step of each sign, each from the reset
@@ -54,26 +52,6 @@ wrdata {data} vd ph2
 .end
 """
 
-# the start-up settings of signoff's own deck runs, and the model's library
-SPICEINIT = """set num_threads=1
-set ng_nomodcheck
-set norefvalue
-set numdgt=10
-set ngbehavior=hsa
-osdi {osdi}
-"""
-
-
-class BenchError(Exception):
-    pass
-
-
-def environment(name):
-    value = os.environ.get(name)
-    if not value:
-        raise BenchError(f"{name} is not set: run this bench through signoff")
-    return value
-
 
 def check_model():
     if not OSDI.is_file():
@@ -82,20 +60,10 @@ def check_model():
         raise BenchError(f"{OSDI} is older than {SOURCE}: run make model")
 
 
-def check_blocks(netlist):
-    text = Path(netlist).read_text()
-    missing = [block for block in BLOCKS
-               if not re.search(rf"^\.subckt\s+{block}\s", text, re.M | re.I)]
-    if missing:
-        raise BenchError(f"{netlist} does not define {', '.join(missing)}: "
-                         f"the bench's cell must list {', '.join(BLOCKS)}")
-
-
 def run_sh(folder, name, label, header, includes, dut):
     deck = folder / f"{name}.sp"
     data = f"{name}.dat"
-    cells = Path(environment("PDK_ROOT")) / CELLS
-    deck.write_text(DECK.format(label=label, header=header, includes=includes, cells=cells,
+    deck.write_text(DECK.format(label=label, header=header, includes=includes, cells=kit_cells(),
                                 root=ROOT, dut=dut, data=data))
     (folder / data).unlink(missing_ok=True)
     try:
@@ -119,17 +87,19 @@ def run_sh(folder, name, label, header, includes, dut):
 
 def main():
     try:
-        folder = Path(environment("SIGNOFF_DIR"))
+        folder = environment("SIGNOFF_DIR")
         header = environment("SIGNOFF_HEADER")
         netlist = environment("SIGNOFF_NETLIST")
-        corner = environment("SIGNOFF_CORNER")
+        corner = str(environment("SIGNOFF_CORNER"))
         check_blocks(netlist)
         check_model()
-        (folder / ".spiceinit").write_text(SPICEINIT.format(osdi=OSDI))
 
         params, figures = fit_corner(folder, header, netlist)
         card = folder / "ota_model.spice"
         write_model(params, card, corner)
+
+        # the S/H runs load the model's library at start-up
+        (folder / ".spiceinit").write_text(SPICEINIT + f"osdi {OSDI}\n")
 
         transistor = run_sh(folder, "sh_transistor", "transistor OTA", header,
                             f".include {netlist}\n.include {ROOT}/cells/ota.spice", "ota")
@@ -138,7 +108,7 @@ def main():
         errors = {target: abs(model[target] - transistor[target]) / transistor[target] * 100
                   for target in TARGETS}
         worst = worse_error(list(errors.values()))
-    except (OSError, ValueError, FitError, SettleError, DataError, BenchError) as error:
+    except (OSError, ValueError, BenchError, SettleError, DataError) as error:
         print(f"model: {error}", file=sys.stderr)
         return 1
 

@@ -261,18 +261,23 @@ def open_loop_deck(header, netlist):
             + OPEN_LOOP.format(root=ROOT))
 
 
+def kit_cells():
+    """The kit's standard-cell netlist, for the S/H clock buffers that a command bench must include."""
+    kit = Path(os.environ.get("PDK_ROOT", "/opt/pdk"))
+    path = kit / "sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"
+    if not path.is_file():
+        raise FitError(f"{path} is missing: the S/H clock buffers need it")
+    return path
+
+
 def cm_loop_deck(header, netlist):
     """The lb_cm bench's own deck, with this corner's models and blocks and absolute includes."""
-    kit = Path(os.environ.get("PDK_ROOT", "/opt/pdk"))
-    kit_cells = kit / "sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"
-    if not kit_cells.is_file():
-        raise FitError(f"{kit_cells} is missing: the S/H clock buffers need it")
     title, body = (ROOT / "benches" / "lb_cm.sp").read_text().split("\n", 1)
     body = re.sub(r"(?im)^(\.include\s+)(?!/)(\S+)", lambda match: f"{match[1]}{ROOT / match[2]}",
                   body)
     return "\n".join([title, f".include {header}", f".include {netlist}",
                       "* the kit's standard cells, for the S/H clock buffers",
-                      f".include {kit_cells}", body])
+                      f".include {kit_cells()}", body])
 
 
 # readings

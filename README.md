@@ -113,8 +113,10 @@ Verilog-A model of the whole OTA in `model/ota.va`. Its ports are those of the t
 `ota`, in the same order. `make model` compiles it with OpenVAF into `build/model/ota.osdi`,
 which ngspice loads through OSDI. The parameters are fitted per corner from block runs by
 `model/fit.py`, which writes a file `ota_model.spice` holding the `.model` card and a
-subcircuit `ota_model`. `signoff sim signoff/ota.toml model --corner tt` leaves the one for tt
-in its run folder, as `build/signoff/ota/spec/model/tt/ota_model.spice`. A deck then swaps the
+subcircuit `ota_model`. The whole run leaves one for each corner in the `model` bench's run
+folders (`build/signoff/ota/spec/model/tt/ota_model.spice` for tt), and `signoff sim
+signoff/ota.toml model --corner tt` leaves it in `build/signoff/ota.sim.model/spec/model/tt/`.
+A deck then swaps the
 transistor OTA for the model by instantiating `ota_model` instead of `ota`:
 
 ```
