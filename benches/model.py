@@ -60,6 +60,19 @@ def check_model():
         raise BenchError(f"{OSDI} is older than {SOURCE}: run make model")
 
 
+def settle_errors(model, transistor):
+    """|t_model - t_transistor| / t_transistor in percent, for each step of TARGETS."""
+    errors = {}
+    for target in TARGETS:
+        if target not in model or target not in transistor:
+            raise BenchError(f"no settling time of the {target:+.1f} V step in both S/H runs")
+        if not transistor[target] > 0:
+            raise BenchError(f"the transistor S/H settles the {target:+.1f} V step in "
+                             f"{transistor[target]} ns")
+        errors[target] = abs(model[target] - transistor[target]) / transistor[target] * 100
+    return errors
+
+
 def run_sh(folder, name, label, header, includes, dut):
     deck = folder / f"{name}.sp"
     data = f"{name}.dat"
@@ -105,8 +118,7 @@ def main():
                             f".include {netlist}\n.include {ROOT}/cells/ota.spice", "ota")
         model = run_sh(folder, "sh_model", "Verilog-A OTA fitted at this corner", header,
                        f".include {card}", "ota_model")
-        errors = {target: abs(model[target] - transistor[target]) / transistor[target] * 100
-                  for target in TARGETS}
+        errors = settle_errors(model, transistor)
         worst = worse_error(list(errors.values()))
     except (OSError, ValueError, BenchError, SettleError, DataError) as error:
         print(f"model: {error}", file=sys.stderr)
