@@ -224,6 +224,43 @@ read -45.9 deg.
   above one on its own, far below that of the CMFB. The `lb_cm` bench therefore breaks the CM
   loop at o1, where both paths pass, and not at vcmfb (see the design review).
 
+## Behavioural model
+
+`model/ota.va` is the half circuit of a two-stage Miller amplifier on each side. Its elements
+are fitted at each corner by `model/fit.py` from runs of the blocks, with the drawn core
+extracted, so that the model sees the same circuit as every other bench.
+
+- **Y parameters of the stages.** An AC run at the open loop's operating point puts a port on
+  the inputs, on o1 and on the outputs. The o1 and output ports are voltage sources coupled
+  through 1 F, which leave the operating point alone and hold their node at AC ground when
+  their AC is zero. Driving one port at a time and reading the port currents gives gm1 and the
+  input capacitance (from the inputs), 1/r1, c1 and gm2 (from o1), and 1/r2, c2 and the Cc-Rz
+  branch (from the outputs). The branch gives cc and rz directly, since 1/Y of a series RC is
+  rz + 1/(s cc). r1 is then set so that gm1 r1 gm2 r2 equals the open loop's gain, which is
+  where `model.gain_db` comes from.
+- **Slew.** The first stage's current is read while the input difference is ramped over
+  +-0.6 V and o1 and the outputs are held at their operating-point levels. Its plateaus give
+  i1max, 4 to 9 % above half the balanced tail current, because the tail's current rises once
+  the pair has switched. The model limits the first stage's current with a tanh of the same
+  slope at zero.
+- **Common mode.** The CM loop is taken from the `lb_cm` deck itself: its crossover fc gives
+  gcm = 2 pi fc cc, since o1 is a Miller node in common mode too, and its DC loop gain gives
+  the CM resistance of o1. The CMFB's transconductance falls with frequency (157 uS at low
+  frequency, about 121 uS at 1 to 4 MHz at tt), so gcm is about 0.7 times its low-frequency Y
+  reading. The product of gcm and r1cm agrees with the Y readings within about 8 %.
+- **What the model leaves out.** Both transistor transconductances lag in phase (the driver's
+  Y data read about gm2 - j omega 0.66 pF), which gives the transistors an effective
+  right-half-plane zero near 110 to 160 MHz and a second pole 1.25 to 1.35 times higher than
+  the elements' (two-pole fits of the open loop with 2 pF loads, both printed by the `model`
+  bench). The model is therefore 2 to 3 deg more stable in unity feedback, with a unity-gain
+  frequency 1 to 2 % lower. The model has no output clipping at the rails and no noise.
+
+Against the transistor S/H, with one full-scale step of each sign, the model's settling time is
+within 1.9 to 4.1 % at the five corners. The worst is at ff_hot, where the model settles the
+rising step in 122.2 ns against the transistors' 117.4 ns. Its
+fitted gain is that of the open loop, 71.3 dB at ff_hot. These are from `signoff sim
+signoff/ota.toml model` at the five corners, with the core extracted.
+
 ## Design failures
 
 | What failed | Cause | Fix |
@@ -265,3 +302,5 @@ read -45.9 deg.
 | port labels drawn over a whole gate bar were moved onto via1 and via2 | Magic moves a label whose box covers a via onto the via's type | each label on a 0.1 um box between two vias |
 | met1 spacing (met1.2) between gate stubs with a trial tail of L = 0.5 um | a via's m1 is 0.1 um wider than its 0.6 um stub, which the 0.79 um pitch does not leave room for | the stub narrowed to the pitch less 0.24 um |
 | LVS: the gates of the pair's dummies on a net of their own, off vdd | the vdd straps were placed from a variable that the next line had reused for the tail rail's extent | the gate bar's extent kept under its own name |
+| the replica's eight pair fingers were named XRP1 to XRP8, as the CM sensing resistors XRP1 to XRP4 are | a copy of the unit names; ngspice kept both sets, since a resistor and a MOSFET expand to devices of different names | the fingers renamed XRF1 to XRF8 |
+| the fit's slew run took 9 to 25 s and its current was noisy | in a transient a 1 F port's current is a numerical derivative, and the solver took about 20 iterations a step | o1, the outputs and the servo held by sources set to their operating-point levels, about 2 s |
