@@ -2,9 +2,11 @@ SIGNOFF ?= signoff
 PDK_ROOT ?= /opt/pdk
 MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 PYTHON_EXE ?= /opt/eda/bin/python3
+# numpy and matplotlib, for the datasheet's plots
+PLOT_PYTHON ?= python3
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all deps sim check test signoff layout layout-png icmr ron crossings clean
+.PHONY: all deps sim check test signoff layout layout-png datasheet icmr ron crossings clean
 
 all: check
 
@@ -39,6 +41,13 @@ layout:
 # picture of the drawn core for the documents
 layout-png: layout
 	$(PYTHON_EXE) layout/plot_layout.py build/layout/ota_core.gds doc/ota_core_layout.png
+
+# the datasheet's plots, from loop, S/H and mismatch runs of their own in build/datasheet
+# matplotlib is not on the machine image, so it comes from PyPI on first use.
+datasheet: deps layout layout-png
+	$(PLOT_PYTHON) -c "import matplotlib" 2>/dev/null || \
+		$(PLOT_PYTHON) -m pip install --quiet --disable-pip-version-check matplotlib
+	$(PLOT_PYTHON) doc/plots.py --signoff "$(SIGNOFF)"
 
 # input window of the pair types at 1.62 V, ss, -40 C
 icmr: deps layout

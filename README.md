@@ -5,6 +5,8 @@ SKY130. It drives the flip-around sample-and-hold of the 10-bit housekeeping SAR
 sampling capacitors and 2 pF of load a side, a 0.8 V differential step settled to 0.05 % within
 300 ns, from 1.62 to 1.98 V and -40 to 85 C.
 
+The datasheet for the ADC designer is [doc/datasheet.md](doc/datasheet.md).
+
 ```
    ibias 10 uA                               vocm
         |                                      |
@@ -95,11 +97,12 @@ and row, and the sensing-resistor fault that comes with it.
 ## Use
 
 ```
-make sim      # the main job: the S/H at typical
-make check    # the tests and a whole signoff run on each configuration, as CI runs them
+make sim        # the main job: the S/H at typical
+make check      # the tests and a whole signoff run on each configuration, as CI runs them
+make datasheet  # the datasheet's plots in doc/, from runs of their own in build/datasheet
 ```
 
-Both install the Python packages they use first (`tools/install_deps.sh`) and draw the core
+All three install the Python packages they use first (`tools/install_deps.sh`) and draw the core
 first (`make layout` writes `build/layout/ota_core.gds` and a flat extraction with the real net
 names, `build/layout/ota_core.ext`, which the gradient bench reads). `make layout-png` redraws
 `doc/ota_core_layout.png` from that GDS. `make icmr` and `make ron` print the input windows of
@@ -114,6 +117,7 @@ crossings` runs the crossings.
 - ngspice 45 and the SKY130 kit (`sky130A` under `$PDK_ROOT`, with `sky130_fd_pr` and
   `sky130_fd_sc_hd`).
 - Magic and KLayout (with its Python module in `/opt/eda/bin/python3`, for the layout picture).
-- Python 3 with numpy and pytest, and GNU make.
+- Python 3 with numpy and pytest, and GNU make. The datasheet's plots also need matplotlib,
+  which is not on the machine image: `make datasheet` installs it from PyPI when it is missing.
 
 The design is described in `doc/design_notes.md` and its review in `doc/design_review.rst`.
