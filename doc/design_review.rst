@@ -8,8 +8,9 @@ simulated. Rows 14 to 22 come from the review of the built first cut (its netlis
 run's waveforms, runs at the crossings and 40 mismatch samples of ``startup``) and of the plan
 for the drawn core. Each row is kept as the failing case, the fix, and the run or test that
 covers it. "Whole run" means ``signoff run signoff/ota.toml``, which runs every bench at all
-five corners. Rows 1 to 13 were covered on the schematic; the figures of rows 14 to 22 are
-from the whole run with the drawn core extracted and the other blocks from their schematics.
+five corners. Rows 1 to 13 were first covered on the schematic. Every figure in the table is
+now from the whole run with the drawn core extracted and the other blocks from their
+schematics.
 
 .. list-table::
    :header-rows: 1
@@ -44,14 +45,14 @@ from the whole run with the drawn core extracted and the other blocks from their
      - The error pair's transconductance is lowered by about 3 kohm of degeneration between its
        split tails, giving a CM crossover of 3.8 to 6.7 MHz against about 9 to 10 MHz
        differential.
-     - ``lb_cm`` at every corner (row ``pm_cm``): 54.0 deg worst, at ff_hot.
+     - ``lb_cm`` at every corner (row ``pm_cm``): 52.1 deg worst, at ff_hot.
    * - 4
      - Loads tied to the CMFB diode run at gm/Id near 10, so gm3/gm1 near 1.5 and the offset
        sigma near 2.5 mV.
      - serious
      - The loads set their own density (7.5/4 fingers, gm/Id about 11 against the pair's 12);
        the vcmfb diode is two fingers of the same device. The whole load is on vcmfb (row 10).
-     - ``ol`` with 100 samples at ss_cold (rows ``offset_sigma``, 0.97 mV, and ``yield_40``,
+     - ``ol`` with 100 samples at ss_cold (rows ``offset_sigma``, 1.21 mV, and ``yield_40``,
        40 of 40).
    * - 5
      - The input window, the gm budget and the slew allowance contradict each other.
@@ -80,7 +81,7 @@ from the whole run with the drawn core extracted and the other blocks from their
      - An nfet pair misses the 40 nV/rtHz stretch row on flicker noise.
      - moderate
      - The pfet pair, 150 um2 a side.
-     - ``noise`` at every corner (20.4 to 26.1 nV/rtHz, estimated from .noise);
+     - ``noise`` at every corner (20.5 to 26.0 nV/rtHz, estimated from .noise);
        ``tests/test_kit_noise.py`` shows a kit nfet, a kit pfet_01v8_lvt and a res_high_po
        making thermal and flicker noise in .noise.
    * - 9
@@ -88,7 +89,9 @@ from the whole run with the drawn core extracted and the other blocks from their
        settling times are read against their own final values.
      - moderate
      - A second fault entry that runs the ``model`` bench and fails on its fitted gain.
-     - Not built yet: comes with the model (pending).
+     - ``fault_rcm_20k_gain`` fails ``gain`` and ``fault_rcm_20k_model`` fails ``model_gain``,
+       both with 63.1 dB at ff_hot, while ``model`` stays under 15 % (12.3 % at ff_hot,
+       ``signoff sim`` of the patched copy).
    * - 10
      - Powered up in hold with discharged capacitors at ss_cold, the outputs rise and lift the
        top plates until the pair turns off; loads with a fixed part on vbn then hold o1 low and
@@ -98,16 +101,16 @@ from the whole run with the drawn core extracted and the other blocks from their
        off and the full pair current pulls o1 up in the next reset phase. The lvt pair also
        keeps working with its gates lifted to about 0.7 V.
      - ``startup`` at every corner: supply, bias and references ramp from zero with the clocks
-       running from phi2, zero input and discharged capacitors (row ``startup``, 8.96 mV
+       running from phi2, zero input and discharged capacitors (row ``startup``, 2.18 mV
        worst).
    * - 11
      - With ``vcmi`` near ground the top plates swing about 0.27 V below ground in hold, and the
        off nfet switch to ``vcmi`` drains signal charge, an error that grows with amplitude.
      - serious
      - The lvt pair with ``vcmi`` = 0.6 V.
-     - ``sh`` at every corner: row ``top_plate_floor`` (at least 50 mV; 149 mV at ss_cold) and
+     - ``sh`` at every corner: row ``top_plate_floor`` (at least 50 mV; 226 mV at ss_cold) and
        row ``linearity`` (half against full scale after the same previous sample, at most
-       0.05 %; 0.0013 % worst).
+       0.05 %; 0.0042 % worst).
    * - 12
      - The load overdrive that the offset budget needs on vbn leaves the bias copies and the
        CMFB tail no headroom at 1.62 V, ss_cold, with regular pfet diodes.
@@ -115,7 +118,7 @@ from the whole run with the drawn core extracted and the other blocks from their
      - vbn units at 1 uA in 4/1 (Vdsat about 60 mV) in a low-voltage cascode mirror; vbp from
        pfet_01v8_lvt units with their drains held near vdd - 0.5 V; the tail and the stage-2
        loads are pfet_01v8_lvt.
-     - ``ol`` margins at every corner (CMFB tail 161 mV, tail 144 mV at ss_cold); the bias block's
+     - ``ol`` margins at every corner (CMFB tail 222 mV of margin and the tail's Vsd 253 mV at ss_cold); the bias block's
        own bench (units within 2 % at every corner).
    * - 13
      - Broken at vcmfb, the CM return ratio starts at 180 deg at tt: in hold the input common
@@ -201,10 +204,12 @@ from the whole run with the drawn core extracted and the other blocks from their
        Cs = 1 pF sees about 0.75 pF of pair Cgs (beta about 0.57, not 0.99).
      - serious
      - The model takes an input capacitance on each side from the core's operating point.
-     - Not built yet: the model and its bench are listed in ``signoff/pending``.
+     - ``model`` at every corner: 1.9 to 4.1 % (row ``model``), with cin 0.47 to 0.59 pF a side
+       from the Y parameters at the open loop's operating point.
    * - 22
      - ``model.gain_db`` has no row, so the second entry of the sensing-resistor fault would have
        nothing to fail.
      - moderate
      - A row of the project's own, ``model_gain``, at least 66 dB.
-     - Not built yet: comes with the model (``signoff/pending``).
+     - ``model`` at every corner (row ``model_gain``, 71.3 dB worst at ff_hot); the fault's
+       second entry fails it.

@@ -68,7 +68,7 @@ in the S/H of kit switches and capacitors. Each is the worst over the five corne
 | Output CM 10 us after power-up in hold | <= 10 mV | 2.18 mV (ss_cold) | `startup` |
 | Power at typical | <= 1 mW | 0.724 mW | `startup` |
 | Input noise at 100 kHz (stretch), estimated from .noise | <= 40 nV/rtHz | 26.0 nV/rtHz (ff_hot) | `noise` |
-| Model against transistors on settling | <= 15 % | not built yet | `model` |
+| Verilog-A model against the transistor S/H on settling | <= 15 % | 4.13 % (ff_hot) | `model` |
 
 The core's own configuration, `signoff run signoff/ota_core.toml`, ends SIGNOFF PASS: no DRC
 error in the kit's KLayout deck or Magic's full rules, an LVS match, and `gain_core` from
@@ -86,13 +86,14 @@ The project adds rows of its own, all met at every corner:
 | `memory`, held output's memory of the previous sample | <= 0.05 % | 2.3e-6 % (ss_cold) | `sh` |
 | `vocm_mismatch`, first 40 samples at ss_cold with the output CM within 10 mV | >= 38 | 39 | `ol` |
 | `pm_vbp`, phase margin of the vbp bias loop | >= 45 deg | 104.4 deg (ff_hot) | `lb_vbp` |
+| `model_gain`, DC gain of the fitted model | >= 66 dB | 71.3 dB (ff_hot) | `model` |
 
 `make crossings` runs the shortest benches at fourteen crossings of the ranges, outside CI.
-Every row that they feed is met there; the table is in `doc/design_notes.md`. Two planted
+Every row that they feed is met there; the table is in `doc/design_notes.md`. Three planted
 faults are caught in the whole run: a Miller capacitor tied to the other output fails
-`pm_diff`, and the pair's fingers grouped apart in the layout script (LVS still matches) fail
-`gradient`. `signoff/pending` lists what is not built yet: the Verilog-A model with its bench
-and row, and the sensing-resistor fault that comes with it.
+`pm_diff`, the pair's fingers grouped apart in the layout script (LVS still matches) fail
+`gradient`, and the CMFB's sensing resistors typed as 20 kohm instead of 2 Mohm fail both
+`gain` and `model_gain` (63.1 dB at ff_hot). `signoff/pending` is empty.
 
 ## Use
 

@@ -152,14 +152,17 @@ project added.
 | vcmi inside the pair's input window | `input_window` | >= 100 | 551 | 182 | 391 | 644 | 486 | mV | schematic |
 | S/H switch on-resistance, 0 V to vdd | `switch_ron` | <= 2 | 0.47 | 1.56 | 0.82 | 0.28 | 0.33 | kohm | schematic |
 | vbp bias-loop phase margin | `pm_vbp` | >= 45 | 104.96 | 106.63 | 104.98 | 105.13 | 104.41 | deg | schematic |
+| Model against transistors on settling, worse polarity | `model` | **<= 15** | 2.37 | 1.90 | 3.98 | 2.47 | 4.13 | % | model against extracted core |
+| DC gain of the fitted model | `model_gain` | >= 66 | 72.21 | 72.28 | 71.75 | 72.66 | 71.31 | dB | model, fitted on extracted core |
 
 The crossovers and the open-loop output CM error are printed by `lb_dm`, `lb_cm` and `ol`
 beside their rows. The settling times are read against each hold phase's own final value. The
 held output falls short of the sampled value by 0.051 to 0.063 %, a fixed gain error that the
 ADC takes up. The power limit applies at typical, and the other corners are given for
-information. The whole run ends SIGNOFF OPEN, because the model row is not built yet (below).
-Both planted faults of the whole run are caught: a Miller capacitor tied to the other output
-fails `pm_diff`, and the pair's fingers grouped apart in the layout script fail `gradient`.
+information. All three planted faults of the whole run are caught: a Miller capacitor tied
+to the other output fails `pm_diff`, the pair's fingers grouped apart in the layout script
+fail `gradient`, and the CMFB's sensing resistors typed as 20 kohm instead of 2 Mohm fail
+`gain` and `model_gain` (63.1 dB at ff_hot in both).
 
 ![Differential loop gain](loop_dm.png)
 
@@ -268,7 +271,27 @@ requires the fitted gain to be at least 66 dB. A planted fault that types the CM
 resistors as 20 kohm instead of 2 Mohm must fail both `gain` and `model_gain`. Use the model
 at the corner it was fitted for, and in the same S/H.
 
-<!-- model results -->
+At each corner the `model` bench fits the model, then runs the S/H twice with one
+full-scale step of each sign, once on the transistors and once on the model, and compares
+the settling times to 0.05 % (whole run, model fitted on the extracted core).
+
+| Corner | Transistors, +0.8 V | Model, +0.8 V | Transistors, -0.8 V | Model, -0.8 V | Worse error |
+|---|---|---|---|---|---|
+| tt | 126.2 ns | 129.2 ns | 129.4 ns | 129.2 ns | 2.37 % |
+| ss_cold | 134.2 ns | 136.7 ns | 135.8 ns | 136.7 ns | 1.90 % |
+| ss_hot | 148.3 ns | 154.2 ns | 151.4 ns | 154.2 ns | 3.98 % |
+| ff_cold | 102.6 ns | 103.6 ns | 106.3 ns | 103.6 ns | 2.47 % |
+| ff_hot | 117.4 ns | 122.2 ns | 124.2 ns | 122.2 ns | 4.13 % |
+
+The fitted elements at tt give an idea of their size: gm1 0.361 mS, i1max 31.4 uA, cc
+3.80 pF, rz 830 ohm, gm2 1.80 mS, c1 2.30 pF, cin 0.544 pF a side (so a feedback factor of
+about 0.65 in the S/H) and a CM crossover of 4.73 MHz (`model` bench at tt). The model's
+first-stage current is exactly symmetrical, while the transistors settle the two signs 1 to
+6 % apart. Its second pole is 1.25 to 1.35 times lower than the transistors', whose
+transconductances lag in phase, so the model is 2 to 3 deg more stable in unity feedback.
+
+To use it, run `make model` and take the `ota_model.spice` of the wanted corner from the
+`model` bench's run folder. The README shows a deck.
 
 ## Known limits
 
@@ -290,5 +313,6 @@ at the corner it was fitted for, and in the same S/H.
 - The noise figure is an estimate from .noise of the open-loop amplifier, not of the clocked
   S/H, because ngspice has no periodic noise analysis and its devices are silent in transient.
   A chopped version against flicker noise is later work.
-- The Verilog-A model, its bench and its sensing-resistor fault are not built yet and stand in
-  `signoff/pending`, so the whole run cannot be signed off.
+- The Verilog-A model is fitted at the five corners in the S/H's operating point. It has no
+  output clipping at the rails, no noise and no mismatch, and it holds the output common mode
+  at `vocm` exactly at DC.

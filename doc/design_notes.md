@@ -24,7 +24,7 @@ The two pfet windows are equally wide, so width alone does not decide. We build 
 pair because its window sits 0.4 V higher. With the regular pair `vcmi` would have to be near
 0 V, and in hold the top plates swing about 0.27 V below `vcmi`, so they would go below ground
 and the off nfet switch to `vcmi` would drain signal charge. With the lvt pair and `vcmi` =
-0.6 V the top plates stay above 149 mV at every corner (row `top_plate_floor`).
+0.6 V the top plates stay above 225 mV at every corner (row `top_plate_floor`).
 
 The lvt pair's window runs from -0.03 to 1.15 V at tt, -0.01 to 0.99 V at ss_hot, -0.04 to
 1.29 V at ff_cold and 0.11 to 1.50 V at ff_hot, so 0.6 V is 182 mV inside at ss_cold, the
