@@ -1,9 +1,6 @@
 #!/usr/bin/env python3
 """Input offset shift of the OTA under a linear threshold gradient over the drawn core."""
 import argparse
-import os
-import re
-import subprocess
 import sys
 from pathlib import Path
 
@@ -11,11 +8,11 @@ ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT / "tools"))
 
 from gradient import DIRECTIONS, GradientError, gradient_netlist, worst_shift  # noqa: E402
+from spicerun import SPICEINIT, BenchError, check_blocks, environment, run_deck  # noqa: E402
 
 SLOPE_MV_UM = 0.5
 CORE = "ota_core"
 GATES = ["inp", "inn", "vcmfb"]
-BLOCKS = ["ota_bias", "ota_core", "ota_stage2", "ota_cmfb"]
 NAMES = {"+x": "plus_x", "-x": "minus_x", "+y": "plus_y", "-y": "minus_y"}
 TIMEOUT_S = 600
 
@@ -35,58 +32,9 @@ echo "offset_mv = $&offset_mv"
 .end
 """
 
-# the start-up settings of signoff's own deck runs
-SPICEINIT = """set num_threads=1
-set ng_nomodcheck
-set norefvalue
-set numdgt=10
-set ngbehavior=hsa
-"""
-
-
-class BenchError(Exception):
-    pass
-
-
-def environment(name):
-    value = os.environ.get(name)
-    if not value:
-        raise BenchError(f"{name} is not set: run this bench through signoff")
-    return Path(value)
-
-
-def check_blocks(netlist):
-    text = netlist.read_text()
-    missing = [block for block in BLOCKS
-               if not re.search(rf"^\.subckt\s+{block}\s", text, re.M | re.I)]
-    if missing:
-        raise BenchError(f"{netlist} does not define {', '.join(missing)}: "
-                         f"the bench's cell must list {', '.join(BLOCKS)}")
-
-
 def offset(folder, name, label, header, netlist):
-    deck = folder / f"{name}.sp"
-    deck.write_text(DECK.format(label=label, header=header, netlist=netlist, root=ROOT))
-    try:
-        done = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, capture_output=True,
-                              text=True, timeout=TIMEOUT_S)
-    except FileNotFoundError:
-        raise BenchError("ngspice is not on PATH")
-    except subprocess.TimeoutExpired:
-        raise BenchError(f"{deck.name}: ngspice timed out after {TIMEOUT_S} s")
-    (folder / f"{name}.log").write_text(done.stdout + done.stderr)
-    if done.returncode != 0:
-        raise BenchError(f"{deck.name}: ngspice exited with {done.returncode}, see {name}.log")
-    errors = re.findall(r"^\s*error.*$", done.stdout + done.stderr, re.M | re.I)
-    if errors:
-        raise BenchError(f"{deck.name}: {errors[0].strip()}")
-    values = re.findall(r"^offset_mv = (\S+)\s*$", done.stdout, re.M)
-    if len(values) != 1:
-        raise BenchError(f"{deck.name}: no offset printed, see {name}.log")
-    try:
-        return float(values[0])
-    except ValueError:
-        raise BenchError(f"{deck.name}: offset_mv = {values[0]} is not a number")
+    text = DECK.format(label=label, header=header, netlist=netlist, root=ROOT)
+    return run_deck(folder, name, text, ["offset_mv"], timeout=TIMEOUT_S)["offset_mv"]
 
 
 def main(argv=None):

@@ -1,7 +1,5 @@
 #!/usr/bin/env python3
 """The Verilog-A model, fitted from block runs at this corner, against the transistor S/H."""
-import re
-import subprocess
 import sys
 from pathlib import Path
 
@@ -10,7 +8,7 @@ sys.path.insert(0, str(ROOT / "tools"))
 sys.path.insert(0, str(ROOT / "model"))
 
 from fit import fit_corner, kit_cells, worse_error, write_model  # noqa: E402
-from grad import SPICEINIT, BenchError, check_blocks, environment  # noqa: E402
+from spicerun import SPICEINIT, BenchError, check_blocks, environment, run_deck  # noqa: E402
 from settle import SettleError, measure, read_trace  # noqa: E402
 from wrdata import DataError  # noqa: E402
 
@@ -74,25 +72,10 @@ def settle_errors(model, transistor):
 
 
 def run_sh(folder, name, label, header, includes, dut):
-    deck = folder / f"{name}.sp"
     data = f"{name}.dat"
-    deck.write_text(DECK.format(label=label, header=header, includes=includes, cells=kit_cells(),
-                                root=ROOT, dut=dut, data=data))
-    (folder / data).unlink(missing_ok=True)
-    try:
-        done = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, capture_output=True,
-                              text=True, timeout=TIMEOUT_S)
-    except FileNotFoundError:
-        raise BenchError("ngspice is not on PATH")
-    except subprocess.TimeoutExpired:
-        raise BenchError(f"{deck.name}: ngspice timed out after {TIMEOUT_S} s")
-    log = done.stdout + done.stderr
-    (folder / f"{name}.log").write_text(log)
-    if done.returncode != 0:
-        raise BenchError(f"{deck.name}: ngspice exited with {done.returncode}, see {name}.log")
-    errors = re.findall(r"^\s*error.*$", log, re.M | re.I)
-    if errors:
-        raise BenchError(f"{deck.name}: {errors[0].strip()}")
+    text = DECK.format(label=label, header=header, includes=includes, cells=kit_cells(),
+                       root=ROOT, dut=dut, data=data)
+    run_deck(folder, name, text, outputs=[data], timeout=TIMEOUT_S)
     time, value, clock = read_trace(folder / data)
     _, steps = measure(time, value, clock, TARGETS, 0.8, 0.4e-3, 20e-9, 2e-9)
     return {step.target: step.settling * 1e9 for step in steps}

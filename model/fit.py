@@ -4,7 +4,6 @@ import argparse
 import math
 import os
 import re
-import subprocess
 import sys
 from pathlib import Path
 
@@ -12,9 +11,9 @@ import numpy as np
 
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT / "tools"))
-sys.path.insert(0, str(ROOT / "benches"))
 
-from grad import SPICEINIT, BenchError, check_blocks, environment  # noqa: E402
+from spicerun import SPICEINIT, BenchError, check_blocks, environment, read_printed  # noqa: E402
+import spicerun  # noqa: E402
 from loopgain import LoopError, dc_phase, margin, read_injections, return_ratio  # noqa: E402
 from wrdata import DataError, read_columns  # noqa: E402
 
@@ -41,8 +40,8 @@ SLEW_SLOPE_WINDOW_V = 0.01
 PLATEAU_SLOPE_SHARE = 0.1
 
 
-class FitError(BenchError):
-    pass
+# the fit's failures are the bench's
+FitError = BenchError
 
 
 # runs
@@ -132,48 +131,9 @@ DRIVES = [
 Y_FILES = ["y_in_dm", "y_o1_dm", "y_o1_cm", "y_out_dm", "y_out_cm", "y_o1_dm_rst"]
 
 
-def read_printed(text, names, source):
-    """The values printed as 'name = number', each exactly once."""
-    values = {}
-    for name in names:
-        found = re.findall(rf"^{re.escape(name)} = (\S+)\s*$", text, re.M)
-        if len(found) != 1:
-            raise FitError(f"{source}: {name} printed {len(found)} times, not once")
-        try:
-            values[name] = float(found[0])
-        except ValueError:
-            raise FitError(f"{source}: {name} = {found[0]} is not a number")
-        if not math.isfinite(values[name]):
-            raise FitError(f"{source}: {name} = {found[0]} is not finite")
-    return values
-
-
 def run_deck(folder, name, text, names=(), outputs=()):
     """Run one deck with ngspice in folder; returns its printed values, each checked."""
-    folder = Path(folder)
-    for output in outputs:
-        (folder / output).unlink(missing_ok=True)
-    deck = folder / f"{name}.sp"
-    deck.write_text(text)
-    try:
-        done = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, capture_output=True,
-                              text=True, timeout=TIMEOUT_S)
-    except FileNotFoundError:
-        raise FitError("ngspice is not on PATH")
-    except subprocess.TimeoutExpired:
-        raise FitError(f"{deck.name}: ngspice timed out after {TIMEOUT_S} s")
-    log = done.stdout + done.stderr
-    (folder / f"{name}.log").write_text(log)
-    if done.returncode != 0:
-        raise FitError(f"{deck.name}: ngspice exited with {done.returncode}, see {name}.log")
-    errors = re.findall(r"^\s*error.*$", log, re.M | re.I)
-    if errors:
-        raise FitError(f"{deck.name}: {errors[0].strip()}")
-    values = read_printed(done.stdout, names, deck.name)
-    for output in outputs:
-        if not (folder / output).is_file():
-            raise FitError(f"{deck.name}: wrote no {output}, see {name}.log")
-    return values
+    return spicerun.run_deck(folder, name, text, names, outputs, timeout=TIMEOUT_S)
 
 
 def read_table(path, columns, least_rows=10):

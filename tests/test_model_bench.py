@@ -7,9 +7,10 @@ import pytest
 
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT / "benches"))
+sys.path.insert(0, str(ROOT / "tools"))
 
 import model  # noqa: E402
-from grad import BenchError  # noqa: E402
+from spicerun import BenchError  # noqa: E402
 from fit import worse_error  # noqa: E402
 
 
