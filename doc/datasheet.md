@@ -118,7 +118,7 @@ alone, so their figures are schematic.
 
 | Run | Command | What it holds | Time |
 |---|---|---|---|
-| whole run | `signoff run signoff/ota.toml` | every bench at the five corners, 100 mismatch samples at ss_cold, the planted faults | 4 min 25 s on eight cores, in CI |
+| whole run | `signoff run signoff/ota.toml` | every bench at the five corners, 100 mismatch samples at ss_cold, the planted faults | 4 min 38 s on eight cores, in CI |
 | core run | `signoff run signoff/ota_core.toml` | DRC, LVS and extraction of the core, `gain_core` | 9 s |
 | crossings run | `make crossings` | `ol`, `lb_dm`, `lb_cm`, `sh` and `startup` at fourteen crossings, in `build/crossings` | 13 min 29 s |
 | datasheet runs | `make datasheet` | the runs behind the plots, in `build/datasheet` | 14 s, 79 s, 126 s |
