@@ -32,6 +32,7 @@ echo "offset_mv = $&offset_mv"
 .end
 """
 
+
 def offset(folder, name, label, header, netlist):
     text = DECK.format(label=label, header=header, netlist=netlist, root=ROOT)
     return run_deck(folder, name, text, ["offset_mv"], timeout=TIMEOUT_S)["offset_mv"]

@@ -9,7 +9,8 @@ sys.path.insert(0, str(ROOT / "model"))
 
 from fit import fit_corner, kit_cells, worse_error, write_model  # noqa: E402
 from spicerun import SPICEINIT, BenchError, check_blocks, environment, run_deck  # noqa: E402
-from settle import SettleError, measure, read_trace  # noqa: E402
+from settle import (BAND_V, FULL_V, GUARD_S, WINDOW_S, SettleError,  # noqa: E402
+                    measure, read_trace)
 from wrdata import DataError  # noqa: E402
 
 OSDI = ROOT / "build/model/ota.osdi"
@@ -77,7 +78,7 @@ def run_sh(folder, name, label, header, includes, dut):
                        root=ROOT, dut=dut, data=data)
     run_deck(folder, name, text, outputs=[data], timeout=TIMEOUT_S)
     time, value, clock = read_trace(folder / data)
-    _, steps = measure(time, value, clock, TARGETS, 0.8, 0.4e-3, 20e-9, 2e-9)
+    _, steps = measure(time, value, clock, TARGETS, FULL_V, BAND_V, WINDOW_S, GUARD_S)
     return {step.target: step.settling * 1e9 for step in steps}
 
 

@@ -12,6 +12,12 @@ from wrdata import DataError, read_columns
 
 Step = namedtuple("Step", "target previous settling final error")
 
+# full-scale step, 0.05 % band, final-value window and end guard of the S/H benches
+FULL_V = 0.8
+BAND_V = 0.4e-3
+WINDOW_S = 20e-9
+GUARD_S = 2e-9
+
 
 class SettleError(Exception):
     pass
@@ -123,11 +129,11 @@ def main(argv=None):
     parser.add_argument("data", help="wrdata file of the differential output and the hold clock")
     parser.add_argument("--targets", required=True,
                         help="sampled differential input of each hold phase, in order, 0 for a rest (V)")
-    parser.add_argument("--full", type=float, default=0.8, help="full-scale step (V)")
-    parser.add_argument("--band", type=float, default=0.4e-3, help="settling band (V)")
-    parser.add_argument("--window", type=float, default=20e-9,
+    parser.add_argument("--full", type=float, default=FULL_V, help="full-scale step (V)")
+    parser.add_argument("--band", type=float, default=BAND_V, help="settling band (V)")
+    parser.add_argument("--window", type=float, default=WINDOW_S,
                         help="end of the phase over which the final value is averaged (s)")
-    parser.add_argument("--guard", type=float, default=2e-9,
+    parser.add_argument("--guard", type=float, default=GUARD_S,
                         help="time before the hold clock's falling mid-edge where the phase ends (s)")
     args = parser.parse_args(argv)
     try:
