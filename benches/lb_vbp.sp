@@ -2,7 +2,7 @@ abate-skew vbp bias loop, broken at the vbp units' gates by double injection
 .include cells/ota_bias.spice
 .include benches/lib/supplies.spice
 
-Xbias vdd 0 ibias vbn vbp vbp_units ota_bias_loop
+Xbias vdd 0 ibias vbp vbp_units ota_bias
 
 * injection: forward into the units' gates, return from the vbp line
 Vinj vbp_units vbp dc 0 ac 1

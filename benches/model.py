@@ -31,7 +31,7 @@ DECK = """abate-skew flip-around S/H, {label}
 .include {root}/benches/lib/sh_clocks.spice
 .option reltol=1e-4
 
-Xdut vdd 0 ibias vocm inp inn outp outn ph1 {dut}
+Xdut vdd 0 ibias vocm vcmi inp inn outp outn ph1 {dut}
 Xsh vddd 0 vip vin vcmi ph1 ph1b ph1e ph2 ph2b inp inn outp outn sh_network
 
 * +0.8 V sampled in the first phi1, -0.8 V in the second

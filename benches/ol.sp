@@ -36,35 +36,19 @@ let load_vds_mv = 1000 * o1_low
 echo "tail_vsd_mv = $&tail_vsd_mv"
 echo "pair_vsd_mv = $&pair_vsd_mv"
 echo "load_vds_mv = $&load_vds_mv"
-* saturation margins of the other blocks, |Vds| - |Vdsat|, the lower of each matched pair
-let m0 = 1000 * (abs(@m.xdut.xstage2.xdrivep.msky130_fd_pr__nfet_01v8_lvt[vds]) - abs(@m.xdut.xstage2.xdrivep.msky130_fd_pr__nfet_01v8_lvt[vdsat]))
-let m1 = 1000 * (abs(@m.xdut.xstage2.xdriven.msky130_fd_pr__nfet_01v8_lvt[vds]) - abs(@m.xdut.xstage2.xdriven.msky130_fd_pr__nfet_01v8_lvt[vdsat]))
-let sat_m6_mv = m0
-if m1 < m0
-  let sat_m6_mv = m1
+* stage-2 and CMFB headroom from their pins, since extraction renumbers their devices
+let out_high = v(outp)
+let out_low = v(outn)
+if v(outn) > v(outp)
+  let out_high = v(outn)
+  let out_low = v(outp)
 end
-echo "sat_m6_mv = $&sat_m6_mv"
-let m0 = 1000 * (abs(@m.xdut.xstage2.xsourcep1.msky130_fd_pr__pfet_01v8_lvt[vds]) - abs(@m.xdut.xstage2.xsourcep1.msky130_fd_pr__pfet_01v8_lvt[vdsat]))
-let m1 = 1000 * (abs(@m.xdut.xstage2.xsourcen1.msky130_fd_pr__pfet_01v8_lvt[vds]) - abs(@m.xdut.xstage2.xsourcen1.msky130_fd_pr__pfet_01v8_lvt[vdsat]))
-let sat_m7_mv = m0
-if m1 < m0
-  let sat_m7_mv = m1
-end
-echo "sat_m7_mv = $&sat_m7_mv"
-let m0 = 1000 * (abs(@m.xdut.xcmfb.xms1.msky130_fd_pr__nfet_01v8_lvt[vds]) - abs(@m.xdut.xcmfb.xms1.msky130_fd_pr__nfet_01v8_lvt[vdsat]))
-let m1 = 1000 * (abs(@m.xdut.xcmfb.xmr1.msky130_fd_pr__nfet_01v8_lvt[vds]) - abs(@m.xdut.xcmfb.xmr1.msky130_fd_pr__nfet_01v8_lvt[vdsat]))
-let sat_err_mv = m0
-if m1 < m0
-  let sat_err_mv = m1
-end
-echo "sat_err_mv = $&sat_err_mv"
-let m0 = 1000 * (abs(@m.xdut.xcmfb.xts1.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xdut.xcmfb.xts1.msky130_fd_pr__nfet_01v8[vdsat]))
-let m1 = 1000 * (abs(@m.xdut.xcmfb.xtr1.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xdut.xcmfb.xtr1.msky130_fd_pr__nfet_01v8[vdsat]))
-let sat_err_tail_mv = m0
-if m1 < m0
-  let sat_err_tail_mv = m1
-end
-echo "sat_err_tail_mv = $&sat_err_tail_mv"
+let driver_vds_mv = 1000 * out_low
+let source_vsd_mv = 1000 * (v(vdd) - out_high)
+let vcmfb_mv = 1000 * v(xdut.vcmfb)
+echo "driver_vds_mv = $&driver_vds_mv"
+echo "source_vsd_mv = $&source_vsd_mv"
+echo "vcmfb_mv = $&vcmfb_mv"
 ac lin 1 1 1
 let gain_db = db(v(outp) - v(outn))
 echo "gain_db = $&gain_db"

@@ -7,7 +7,7 @@ abate-skew flip-around S/H: 0.8 V differential steps of both signs, and half sca
 .option reltol=1e-4
 
 * the o1 equaliser opens with phi1, after phi1e
-Xdut vdd 0 ibias vocm inp inn outp outn ph1 ota
+Xdut vdd 0 ibias vocm vcmi inp inn outp outn ph1 ota
 Xsh vddd 0 vip vin vcmi ph1 ph1b ph1e ph2 ph2b inp inn outp outn sh_network
 
 * inputs: 0.9 V +- half the step, changed in the middle of each hold phase

@@ -18,7 +18,7 @@ Vin vin_src 0 PWL(0 0 1u {vocm})
 Rin vin_src vin 100
 
 * the o1 equaliser opens with phi1, after phi1e
-Xdut vdd 0 ibias vocm inp inn outp outn ph1 ota
+Xdut vdd 0 ibias vocm vcmi inp inn outp outn ph1 ota
 Xsh vddd 0 vin vin vcmi ph1 ph1b ph1e ph2 ph2b inp inn outp outn sh_network
 
 * clocks from phi2 (hold) at t = 0; 10 us falls late in a hold phase

@@ -3,11 +3,11 @@
 * o1p and o1n come out on two pins each, core side and stage-2 side, for the CM loop-break
 * bench: every common-mode path (the CMFB and the one back through the sampling caps) passes there.
 * The core has its own supply pin, so that a bench can read the tail current.
-.subckt ota_split vdd vdd_core vss ibias vocm inp inn outp outn o1p o1n o1p_stage2 o1n_stage2 rst
-Xbias vdd vss ibias vbn vbp ota_bias
+.subckt ota_split vdd vdd_core vss ibias vocm vcmi inp inn outp outn o1p o1n o1p_stage2 o1n_stage2 rst
+Xbias vdd vss ibias vbp vbp ota_bias
 Xcore vdd_core vss inp inn o1p o1n vbp vcmfb ota_core
 Xstage2 vdd vss o1p_stage2 o1n_stage2 outp outn vbp rst ota_stage2
-Xcmfb vdd vss outp outn vocm vcmfb vbp ota_cmfb
+Xcmfb vdd vss outp outn vocm vcmi vcmfb vbp ota_cmfb
 
 * wire loads between the blocks, from a floorplan estimate of 0.1 fF/um on metal 1 and 2
 * The core's own wiring of o1 and of the inputs comes from its extraction.
@@ -17,9 +17,8 @@ Cw_outp outp vss 30f
 Cw_outn outn vss 30f
 Cw_vcmfb vcmfb vss 20f
 Cw_vbp vbp vss 40f
-Cw_vbn vbn vss 30f
 .ends ota_split
 
-.subckt ota vdd vss ibias vocm inp inn outp outn rst
-Xsplit vdd vdd vss ibias vocm inp inn outp outn o1p o1n o1p o1n rst ota_split
+.subckt ota vdd vss ibias vocm vcmi inp inn outp outn rst
+Xsplit vdd vdd vss ibias vocm vcmi inp inn outp outn o1p o1n o1p o1n rst ota_split
 .ends ota

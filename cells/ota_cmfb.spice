@@ -1,15 +1,15 @@
 * ota_cmfb: output CM sense, error pair and the vcmfb diode of the first-stage loads
-.subckt ota_cmfb vdd vss outp outn vocm vcmfb vbp
+.subckt ota_cmfb vdd vss outp outn vocm vcmi vcmfb vbp
 
 * output CM sense, 2 Mohm a side
-XRP1 outp tap_p1 vss sky130_fd_pr__res_high_po w=0.35 l=536
-XRP2 tap_p1 tap_p2 vss sky130_fd_pr__res_high_po w=0.35 l=536
-XRP3 tap_p2 tap_p3 vss sky130_fd_pr__res_high_po w=0.35 l=536
-XRP4 tap_p3 sense vss sky130_fd_pr__res_high_po w=0.35 l=536
-XRN1 outn tap_n1 vss sky130_fd_pr__res_high_po w=0.35 l=536
-XRN2 tap_n1 tap_n2 vss sky130_fd_pr__res_high_po w=0.35 l=536
-XRN3 tap_n2 tap_n3 vss sky130_fd_pr__res_high_po w=0.35 l=536
-XRN4 tap_n3 sense vss sky130_fd_pr__res_high_po w=0.35 l=536
+XRP1 outp tap_p1 vss sky130_fd_pr__res_high_po_0p35 l=536
+XRP2 tap_p1 tap_p2 vss sky130_fd_pr__res_high_po_0p35 l=536
+XRP3 tap_p2 tap_p3 vss sky130_fd_pr__res_high_po_0p35 l=536
+XRP4 tap_p3 sense vss sky130_fd_pr__res_high_po_0p35 l=536
+XRN1 outn tap_n1 vss sky130_fd_pr__res_high_po_0p35 l=536
+XRN2 tap_n1 tap_n2 vss sky130_fd_pr__res_high_po_0p35 l=536
+XRN3 tap_n2 tap_n3 vss sky130_fd_pr__res_high_po_0p35 l=536
+XRN4 tap_n3 sense vss sky130_fd_pr__res_high_po_0p35 l=536
 
 * sense bypass, 265 fF a side
 XCP sense outp sky130_fd_pr__cap_mim_m3_1 w=11.5 l=11.5
@@ -36,7 +36,7 @@ XMR8 diode_ref vocm source_ref vss sky130_fd_pr__nfet_01v8_lvt w=4 l=1 nf=1 ad=1
 * The tail is split and the two sources are joined through about 6 kohm, which sets the CM
 * transconductance with no DC drop at the sources. It holds the CM crossover at 4.65 MHz at
 * tt, below the 4.9 MHz of the single 4/1 pair with 3 kohm that it replaced.
-XRD source_sense source_ref vss sky130_fd_pr__res_high_po w=0.35 l=7
+XRD source_sense source_ref vss sky130_fd_pr__res_high_po_0p35 l=7
 
 * replica of the OTA's input branch
 * 30 vbp units feed eight pair fingers at 7.5 uA each, so the units sit at the tail's Vsd
@@ -73,17 +73,14 @@ XRT27 rep_tail vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=1 nf=1 ad=1.16 as=1
 XRT28 rep_tail vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XRT29 rep_tail vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XRT30 rep_tail vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XRV1 vocm rep_level vss sky130_fd_pr__res_high_po w=0.35 l=323
-XRV2 rep_level rep_mid vss sky130_fd_pr__res_high_po w=0.35 l=323
-XRV3 rep_mid vss vss sky130_fd_pr__res_high_po w=0.35 l=323
-XRF1 rep_gate rep_level rep_tail rep_tail sky130_fd_pr__pfet_01v8_lvt w=25 l=1.5 nf=1 ad=7.25 as=7.25 pd=50.58 ps=50.58
-XRF2 rep_gate rep_level rep_tail rep_tail sky130_fd_pr__pfet_01v8_lvt w=25 l=1.5 nf=1 ad=7.25 as=7.25 pd=50.58 ps=50.58
-XRF3 rep_gate rep_level rep_tail rep_tail sky130_fd_pr__pfet_01v8_lvt w=25 l=1.5 nf=1 ad=7.25 as=7.25 pd=50.58 ps=50.58
-XRF4 rep_gate rep_level rep_tail rep_tail sky130_fd_pr__pfet_01v8_lvt w=25 l=1.5 nf=1 ad=7.25 as=7.25 pd=50.58 ps=50.58
-XRF5 rep_gate rep_level rep_tail rep_tail sky130_fd_pr__pfet_01v8_lvt w=25 l=1.5 nf=1 ad=7.25 as=7.25 pd=50.58 ps=50.58
-XRF6 rep_gate rep_level rep_tail rep_tail sky130_fd_pr__pfet_01v8_lvt w=25 l=1.5 nf=1 ad=7.25 as=7.25 pd=50.58 ps=50.58
-XRF7 rep_gate rep_level rep_tail rep_tail sky130_fd_pr__pfet_01v8_lvt w=25 l=1.5 nf=1 ad=7.25 as=7.25 pd=50.58 ps=50.58
-XRF8 rep_gate rep_level rep_tail rep_tail sky130_fd_pr__pfet_01v8_lvt w=25 l=1.5 nf=1 ad=7.25 as=7.25 pd=50.58 ps=50.58
+XRF1 rep_gate vcmi rep_tail rep_tail sky130_fd_pr__pfet_01v8_lvt w=25 l=1.5 nf=1 ad=7.25 as=7.25 pd=50.58 ps=50.58
+XRF2 rep_gate vcmi rep_tail rep_tail sky130_fd_pr__pfet_01v8_lvt w=25 l=1.5 nf=1 ad=7.25 as=7.25 pd=50.58 ps=50.58
+XRF3 rep_gate vcmi rep_tail rep_tail sky130_fd_pr__pfet_01v8_lvt w=25 l=1.5 nf=1 ad=7.25 as=7.25 pd=50.58 ps=50.58
+XRF4 rep_gate vcmi rep_tail rep_tail sky130_fd_pr__pfet_01v8_lvt w=25 l=1.5 nf=1 ad=7.25 as=7.25 pd=50.58 ps=50.58
+XRF5 rep_gate vcmi rep_tail rep_tail sky130_fd_pr__pfet_01v8_lvt w=25 l=1.5 nf=1 ad=7.25 as=7.25 pd=50.58 ps=50.58
+XRF6 rep_gate vcmi rep_tail rep_tail sky130_fd_pr__pfet_01v8_lvt w=25 l=1.5 nf=1 ad=7.25 as=7.25 pd=50.58 ps=50.58
+XRF7 rep_gate vcmi rep_tail rep_tail sky130_fd_pr__pfet_01v8_lvt w=25 l=1.5 nf=1 ad=7.25 as=7.25 pd=50.58 ps=50.58
+XRF8 rep_gate vcmi rep_tail rep_tail sky130_fd_pr__pfet_01v8_lvt w=25 l=1.5 nf=1 ad=7.25 as=7.25 pd=50.58 ps=50.58
 
 
 * reference, 60 units of 4/4 at 1 uA under a cascode whose gate is on vocm
@@ -203,25 +200,25 @@ XTR10 source_ref rep_gate vss vss sky130_fd_pr__nfet_01v8 w=4 l=4 nf=1 ad=1.16 a
 XDS1 diode_sense diode_sense vdd vdd sky130_fd_pr__pfet_01v8_lvt w=3 l=2 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
 XDS2 diode_sense diode_sense vdd vdd sky130_fd_pr__pfet_01v8_lvt w=3 l=2 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
 XDR1 diode_ref diode_ref s_xdr1 vdd sky130_fd_pr__pfet_01v8_lvt w=3 l=2 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
-XRDR1 vdd s_xdr1 vss sky130_fd_pr__res_high_po w=0.35 l=43
+XRDR1 vdd s_xdr1 vss sky130_fd_pr__res_high_po_0p35 l=43
 XDR2 diode_ref diode_ref s_xdr2 vdd sky130_fd_pr__pfet_01v8_lvt w=3 l=2 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
-XRDR2 vdd s_xdr2 vss sky130_fd_pr__res_high_po w=0.35 l=43
+XRDR2 vdd s_xdr2 vss sky130_fd_pr__res_high_po_0p35 l=43
 
 * mirror, six units against the reference side's two, degenerated alike
 * Its source resistors are 4.4 % shorter than the diodes'. This makes up for the error
 * pair's drains sitting 0.2 V apart and for the loads' lower Vds against the vcmfb diode.
 XMM1 vcmfb diode_ref s_xmm1 vdd sky130_fd_pr__pfet_01v8_lvt w=3 l=2 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
-XRMM1 vdd s_xmm1 vss sky130_fd_pr__res_high_po w=0.35 l=41.1
+XRMM1 vdd s_xmm1 vss sky130_fd_pr__res_high_po_0p35 l=41.1
 XMM2 vcmfb diode_ref s_xmm2 vdd sky130_fd_pr__pfet_01v8_lvt w=3 l=2 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
-XRMM2 vdd s_xmm2 vss sky130_fd_pr__res_high_po w=0.35 l=41.1
+XRMM2 vdd s_xmm2 vss sky130_fd_pr__res_high_po_0p35 l=41.1
 XMM3 vcmfb diode_ref s_xmm3 vdd sky130_fd_pr__pfet_01v8_lvt w=3 l=2 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
-XRMM3 vdd s_xmm3 vss sky130_fd_pr__res_high_po w=0.35 l=41.1
+XRMM3 vdd s_xmm3 vss sky130_fd_pr__res_high_po_0p35 l=41.1
 XMM4 vcmfb diode_ref s_xmm4 vdd sky130_fd_pr__pfet_01v8_lvt w=3 l=2 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
-XRMM4 vdd s_xmm4 vss sky130_fd_pr__res_high_po w=0.35 l=41.1
+XRMM4 vdd s_xmm4 vss sky130_fd_pr__res_high_po_0p35 l=41.1
 XMM5 vcmfb diode_ref s_xmm5 vdd sky130_fd_pr__pfet_01v8_lvt w=3 l=2 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
-XRMM5 vdd s_xmm5 vss sky130_fd_pr__res_high_po w=0.35 l=41.1
+XRMM5 vdd s_xmm5 vss sky130_fd_pr__res_high_po_0p35 l=41.1
 XMM6 vcmfb diode_ref s_xmm6 vdd sky130_fd_pr__pfet_01v8_lvt w=3 l=2 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
-XRMM6 vdd s_xmm6 vss sky130_fd_pr__res_high_po w=0.35 l=41.1
+XRMM6 vdd s_xmm6 vss sky130_fd_pr__res_high_po_0p35 l=41.1
 
 * vcmfb diode, four load fingers at 30 uA
 * Twice the fingers and current of a 2:8 diode-to-load ratio, for the same CM loop gain,

@@ -70,7 +70,7 @@ XCCP3 outp millerp sky130_fd_pr__cap_mim_m3_1 w=21.5 l=21.5
 XCCP4 outp millerp sky130_fd_pr__cap_mim_m3_1 w=21.5 l=21.5
 * Rz sits a little under (1 + CL/Cc)/gm6. A 1.2 kohm Rz left a pole-zero doublet
 * near the crossover and settled about 10 ns slower at ss_hot.
-XRZP millerp o1p vss sky130_fd_pr__res_high_po w=1.41 l=2.5 $ about 850 ohm with the head
+XRZP millerp o1p vss sky130_fd_pr__res_high_po_1p41 l=2.5 $ about 850 ohm with the head
 
 * minus side
 XDRIVEN outn o1n vss vss sky130_fd_pr__nfet_01v8_lvt w=210 l=2 nf=21 ad=30.45 as=31.9 pd=215.8 ps=226.2 $ as plus side
@@ -129,6 +129,6 @@ XCCN1 outn millern sky130_fd_pr__cap_mim_m3_1 w=21.5 l=21.5 $ as plus side
 XCCN2 outn millern sky130_fd_pr__cap_mim_m3_1 w=21.5 l=21.5
 XCCN3 outn millern sky130_fd_pr__cap_mim_m3_1 w=21.5 l=21.5
 XCCN4 outn millern sky130_fd_pr__cap_mim_m3_1 w=21.5 l=21.5
-XRZN millern o1n vss sky130_fd_pr__res_high_po w=1.41 l=2.5 $ as plus side
+XRZN millern o1n vss sky130_fd_pr__res_high_po_1p41 l=2.5 $ as plus side
 
 .ends ota_stage2

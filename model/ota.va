@@ -3,9 +3,9 @@
 
 `include "disciplines.vams"
 
-module ota_va(vdd, vss, ibias, vocm, inp, inn, outp, outn, rst);
-    inout vdd, vss, ibias, vocm, inp, inn, outp, outn, rst;
-    electrical vdd, vss, ibias, vocm, inp, inn, outp, outn, rst;
+module ota_va(vdd, vss, ibias, vocm, vcmi, inp, inn, outp, outn, rst);
+    inout vdd, vss, ibias, vocm, vcmi, inp, inn, outp, outn, rst;
+    electrical vdd, vss, ibias, vocm, vcmi, inp, inn, outp, outn, rst;
     electrical o1p, o1n, millerp, millern, tail;
 
     parameter real vos = 0 from (-inf:inf);

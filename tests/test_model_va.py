@@ -24,8 +24,8 @@ def card(parameters):
     values = " ".join(f"{name}={value:.9g}" for name, value in parameters.items())
     return ("* ota_va parameters for the model tests\n"
             f".model ota_fit ota_va {values}\n"
-            ".subckt ota_model vdd vss ibias vocm inp inn outp outn rst\n"
-            "Nota vdd vss ibias vocm inp inn outp outn rst ota_fit\n"
+            ".subckt ota_model vdd vss ibias vocm vcmi inp inn outp outn rst\n"
+            "Nota vdd vss ibias vocm vcmi inp inn outp outn rst ota_fit\n"
             ".ends ota_model\n")
 
 

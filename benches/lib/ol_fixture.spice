@@ -1,6 +1,6 @@
 * open loop at vcmi, with a bench DC servo that nulls the differential output
 * The core is fed through its own supply pin, whose current is the tail's.
-Xdut vdd vdd_core 0 ibias vocm inp inn outp outn o1p o1n o1p o1n rst ota_split
+Xdut vdd vdd_core 0 ibias vocm vcmi inp inn outp outn o1p o1n o1p o1n rst ota_split
 Vcore vdd vdd_core 0
 
 * o1 equaliser off

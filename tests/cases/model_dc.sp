@@ -14,7 +14,7 @@ En inn_src vcmi vd 0 -0.5
 Vip inp_src inp 0
 Vin inn_src inn 0
 
-Xdut vdd 0 ibias vocm inp inn outp outn rst ota_model
+Xdut vdd 0 ibias vocm vcmi inp inn outp outn rst ota_model
 
 .control
 pre_osdi ota.osdi

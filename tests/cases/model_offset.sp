@@ -18,7 +18,7 @@ Gservo servo 0 outp outn 1
 Rservo servo 0 1meg
 Cservo servo 0 1e6
 
-Xdut vdd 0 ibias vocm inp inn outp outn rst ota_model
+Xdut vdd 0 ibias vocm vcmi inp inn outp outn rst ota_model
 
 .control
 pre_osdi ota.osdi

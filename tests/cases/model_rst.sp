@@ -11,7 +11,7 @@ Vd vd 0 20u
 Ep inp vcmi vd 0 0.5
 En inn vcmi vd 0 -0.5
 
-Xdut vdd 0 ibias vocm inp inn outp outn rst ota_model
+Xdut vdd 0 ibias vocm vcmi inp inn outp outn rst ota_model
 
 .control
 pre_osdi ota.osdi

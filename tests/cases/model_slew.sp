@@ -25,7 +25,7 @@ Rfn outn inp 100meg
 Clp outp 0 2p
 Cln outn 0 2p
 
-Xdut vdd 0 ibias vocm inp inn outp outn rst ota_model
+Xdut vdd 0 ibias vocm vcmi inp inn outp outn rst ota_model
 
 .control
 pre_osdi ota.osdi
