@@ -64,10 +64,10 @@ XSOURCEP47 outp vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=1 nf=1 ad=1.16 as=
 XSOURCEP48 outp vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XSOURCEP49 outp vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XSOURCEP50 outp vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XCCP1 outp millerp sky130_fd_pr__cap_mim_m3_1 w=21.5 l=21.5 $ 4 plates make 3.75 pF
-XCCP2 outp millerp sky130_fd_pr__cap_mim_m3_1 w=21.5 l=21.5
-XCCP3 outp millerp sky130_fd_pr__cap_mim_m3_1 w=21.5 l=21.5
-XCCP4 outp millerp sky130_fd_pr__cap_mim_m3_1 w=21.5 l=21.5
+XCCP1 millerp outp sky130_fd_pr__cap_mim_m3_1 w=21.5 l=21.5 $ 4 plates make 3.75 pF
+XCCP2 millerp outp sky130_fd_pr__cap_mim_m3_1 w=21.5 l=21.5
+XCCP3 millerp outp sky130_fd_pr__cap_mim_m3_1 w=21.5 l=21.5
+XCCP4 millerp outp sky130_fd_pr__cap_mim_m3_1 w=21.5 l=21.5
 * Rz sits a little under (1 + CL/Cc)/gm6. A 1.2 kohm Rz left a pole-zero doublet
 * near the crossover and settled about 10 ns slower at ss_hot.
 XRZP millerp o1p vss sky130_fd_pr__res_high_po_1p41 l=2.5 $ about 850 ohm with the head
@@ -125,10 +125,10 @@ XSOURCEN47 outn vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=1 nf=1 ad=1.16 as=
 XSOURCEN48 outn vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XSOURCEN49 outn vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XSOURCEN50 outn vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XCCN1 outn millern sky130_fd_pr__cap_mim_m3_1 w=21.5 l=21.5 $ as plus side
-XCCN2 outn millern sky130_fd_pr__cap_mim_m3_1 w=21.5 l=21.5
-XCCN3 outn millern sky130_fd_pr__cap_mim_m3_1 w=21.5 l=21.5
-XCCN4 outn millern sky130_fd_pr__cap_mim_m3_1 w=21.5 l=21.5
+XCCN1 millern outn sky130_fd_pr__cap_mim_m3_1 w=21.5 l=21.5 $ as plus side
+XCCN2 millern outn sky130_fd_pr__cap_mim_m3_1 w=21.5 l=21.5
+XCCN3 millern outn sky130_fd_pr__cap_mim_m3_1 w=21.5 l=21.5
+XCCN4 millern outn sky130_fd_pr__cap_mim_m3_1 w=21.5 l=21.5
 XRZN millern o1n vss sky130_fd_pr__res_high_po_1p41 l=2.5 $ as plus side
 
 .ends ota_stage2
