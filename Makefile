@@ -30,18 +30,23 @@ signoff: deps layout model
 		$(SIGNOFF) run $$config; \
 	done
 
-# the drawn core, and a flat extraction that keeps the real net names for the gradient tool
+BLOCKS := ota_core ota_stage2 ota_cmfb ota_bias
+
+# the drawn blocks, and a flat extraction of the core that keeps the real net names for the
+# gradient tool
 layout:
 	mkdir -p build/layout
-	$(MAGIC) layout/ota_core.tcl
+	@set -e; for block in $(BLOCKS); do $(MAGIC) layout/$$block.tcl; done
 	cd build/layout && rm -f ota_core.ext ota_core_flat.ext && printf '%s\n' \
 		'gds read ota_core.gds' 'load ota_core' 'flatten ota_core_flat' 'load ota_core_flat' \
 		'extract do local' 'extract all' 'quit -noprompt' > extract_flat.tcl && \
 		$(MAGIC) extract_flat.tcl && mv ota_core_flat.ext ota_core.ext
 
-# picture of the drawn core for the documents
+# pictures of the drawn blocks for the documents
 layout-png: layout
-	$(PYTHON_EXE) layout/plot_layout.py build/layout/ota_core.gds doc/ota_core_layout.png
+	@set -e; for block in $(BLOCKS); do \
+		$(PYTHON_EXE) layout/plot_layout.py build/layout/$$block.gds doc/$${block}_layout.png --cell $$block; \
+	done
 
 # behavioural model for system decks
 model:

@@ -19,7 +19,7 @@ Rip vip_src vip 100
 Rin vin_src vin 100
 
 .control
-save outp outn ph2 inp inn xdut.o1p xdut.o1n
+save outp outn ph2 ph1e inp inn xdut.o1p xdut.o1n
 tran 0.1n 6050n 0 0.2n
 let vd = v(outp) - v(outn)
 let top_low = vecmin(v(inp))
@@ -36,21 +36,32 @@ echo "top_min_mv = $&top_min_mv"
 echo "top_max_mv = $&top_max_mv"
 
 let vo1 = v(xdut.o1p) - v(xdut.o1n)
-linearize vd ph2 vo1
 
 * o1 difference at the end of each phi1, 1 ns before phi1e opens the top plates
-* (the linearized grid is 0.1 ns from 0, so 198 ns is point 1980)
+* The instants come from phi1e itself. A failed measure keeps its old value, so each fall
+* must come later than the one before, or the run stops on an undefined vector.
+let half = vecmax(v(ph1e)) / 2
 let o1_reset_mv = 0
-let phase = 0
-while phase < 10
-  let point = 1980 + phase * 6040
-  let o1_end_mv = abs(vo1[point]) * 1000
+let opened_before = 0
+let fall = 1
+while fall <= 10
+  meas tran phi1e_opens when v(ph1e)=$&half fall=$&fall
+  if phi1e_opens <= opened_before
+    echo "sh: phi1e fall $&fall not found"
+    let o1_reset_mv = phi1e_fall_missing
+  end
+  let opened_before = phi1e_opens
+  let reset_end = phi1e_opens - 1e-9
+  meas tran o1_end find vo1 at=$&reset_end
+  let o1_end_mv = abs(o1_end) * 1000
   if o1_end_mv > o1_reset_mv
     let o1_reset_mv = o1_end_mv
   end
-  let phase = phase + 1
+  let fall = fall + 1
 end
 echo "o1_reset_mv = $&o1_reset_mv"
+
+linearize vd ph2
 wrdata sh.dat vd ph2
 .endc
 .end

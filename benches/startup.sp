@@ -43,6 +43,11 @@ meas tran idd avg i(vdd) from=9u to=10u
 let vocm_err_mv = abs(vout_cm - vocm_at) * 1000
 let power_mw = -idd * vdd_at * 1000
 echo "vocm_err_mv = $&vocm_err_mv"
+let vocm_within_10mv = 0
+if vocm_err_mv <= 10
+  let vocm_within_10mv = 1
+end
+echo "vocm_within_10mv = $&vocm_within_10mv"
 echo "power_mw = $&power_mw"
 .endc
 .end

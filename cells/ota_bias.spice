@@ -1,6 +1,7 @@
 * ota_bias: cascoded NMOS reference making the vbp bias line
 * The vbp loop closes at the vbp units' gates, which come out on their own pin so that a
 * loop-break bench can open it there. The top joins vbp_units to vbp.
+* Resistor lengths are the ones that Magic extracts from the drawn serpentines.
 .subckt ota_bias vdd vss ibias vbp vbp_units
 
 * reference, 10 vbn units at 1 uA each
@@ -32,7 +33,7 @@ XNREFC9 vbn ibias ref_drain vss sky130_fd_pr__nfet_01v8 w=4 l=1 nf=1 ad=1.16 as=
 * self-biased cascode gate
 * About 35 kohm carries the 10 uA reference and places ref_drain at 0.25 to 0.33 V,
 * close to the 0.25 V drain of the users. This needs no extra branch and no start-up.
-XRCAS ibias vbn vss sky130_fd_pr__res_high_po_0p35 l=34
+XRCAS ibias vbn vss sky130_fd_pr__res_high_po_0p35 l=33.99
 
 * copy into the vbp branch, 9 units (with XNCASP, 10 uA for 5 vbp units)
 XNCOPY0 copy_drain vbn vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
@@ -74,12 +75,12 @@ XPCAS pcas_out vcasp pdrain pdrain sky130_fd_pr__pfet_01v8_lvt w=64 l=1 nf=4 ad=
 XPDIODE vbp vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 * cascode gate drop, about 0.46 Mohm at 1 uA
-XRCASP vbp vcasp vss sky130_fd_pr__res_high_po_0p35 l=460
+XRCASP vbp vcasp vss sky130_fd_pr__res_high_po_0p35 l=459.96
 
 * level shift from pcas_out up to vbp
 * The vbp gates sit above pdrain at ff_hot, where Vsg is only 0.39 V. About 0.35 V of
 * shift keeps XPCAS saturated there and still leaves pcas_out at 0.46 V at ss_cold.
-XRSHIFT vbp pcas_out vss sky130_fd_pr__res_high_po_0p35 l=370
+XRSHIFT vbp pcas_out vss sky130_fd_pr__res_high_po_0p35 l=369.99
 
 * shift bypass, about 0.3 pF, bottom plate on vbp
 * Without it the vbp impedance peaks at twice its low-frequency value near 12 MHz,

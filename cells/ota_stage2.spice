@@ -64,6 +64,7 @@ XSOURCEP47 outp vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=1 nf=1 ad=1.16 as=
 XSOURCEP48 outp vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XSOURCEP49 outp vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XSOURCEP50 outp vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* Cc, top plate (m4) first, the bottom plate (m3) on the output
 XCCP1 millerp outp sky130_fd_pr__cap_mim_m3_1 w=21.5 l=21.5 $ 4 plates make 3.75 pF
 XCCP2 millerp outp sky130_fd_pr__cap_mim_m3_1 w=21.5 l=21.5
 XCCP3 millerp outp sky130_fd_pr__cap_mim_m3_1 w=21.5 l=21.5

@@ -19,6 +19,9 @@ set driver_x 26.0
 set strap_gap 1.0
 set strap_w 1.5
 set bar_h 0.3
+# The driver's drain rail covers only the top 2 um of its fingers: a rail over the whole
+# finger put 27 fF of wiring between o1 and the output, 2 um leaves 19.5 fF.
+set drain_rail_h 2.0
 
 # geometry helpers
 
@@ -103,15 +106,17 @@ proc tap_strip {half y diffusion contact} {
 }
 
 # generated cells
-lassign [make_mos nfet_01v8_lvt $driver_w $driver_l $driver_fingers 0 1] driver driver_half driver_h driver_cx driver_cy
-lassign [make_mos pfet_01v8_lvt $source_w $source_l 1 1 0] source_up source_half_w source_h up_cx up_cy
+lassign [make_mos nfet_01v8_lvt $driver_w $driver_l $driver_fingers 0 1] \
+    driver driver_half_w driver_half_h driver_cx driver_cy
+lassign [make_mos pfet_01v8_lvt $source_w $source_l 1 1 0] \
+    source_up source_half_w source_half_h up_cx up_cy
 lassign [make_mos pfet_01v8_lvt $source_w $source_l 1 0 1] source_down - - down_cx down_cy
-lassign [make_mos nfet_01v8_lvt $equaliser_w $equaliser_l 1 0 1] equaliser - equaliser_h eq_cx eq_cy
+lassign [make_mos nfet_01v8_lvt $equaliser_w $equaliser_l 1 0 1] equaliser - equaliser_half_h eq_cx eq_cy
 
 set rz [magic::gencell_makecell sky130::sky130_fd_pr__res_high_po_1p41 w 1.41 l $rz_l nx 1 guard 1]
 load $rz
 set rz_head [lindex [bbox_um metal1] 3]
-lassign [bbox_um psd,psc] rz_x0 rz_y0 rz_x1 rz_y1
+lassign [bbox_um psd,psc] - rz_y0 - rz_y1
 
 # The plate generator puts its bottom-plate contact bar in m4 on the +x side.
 set cc [magic::gencell_makecell sky130::sky130_fd_pr__cap_mim_m3_1 w $cc_side l $cc_side nx 1 ny 1]
@@ -124,31 +129,34 @@ load ota_stage2
 # vertical plan, from the driver's centre
 set driver_pitch [expr {$driver_l + 0.29}]
 set source_pitch [expr {2 * $source_half_w - 0.29}]
-set gate_bar_y1 [expr {-$driver_h - 0.25}]
+set drain_rail_y0 [expr {$driver_half_h - 0.5 - $drain_rail_h}]
+set gate_bar_y1 [expr {-$driver_half_h - 0.25}]
 set gate_bar_y0 [expr {$gate_bar_y1 - $bar_h}]
-set vss_y [expr {$driver_h + 0.9}]
+set vss_y [expr {$driver_half_h + 0.9}]
 set well_y0 [expr {$vss_y + 0.85}]
-set row2_y [expr {$well_y0 + 0.7 + $source_h}]
-set vdd_y [expr {$row2_y + $source_h + 0.8}]
-set row1_y [expr {$vdd_y + 0.8 + $source_h}]
-set well_y1 [expr {$row1_y + $source_h + 0.7}]
-set bar1_y [expr {$row1_y + $source_h + 0.3}]
-set bar2_y [expr {$row2_y - $source_h - 0.3 - $bar_h}]
+set row2_y [expr {$well_y0 + 0.7 + $source_half_h}]
+set vdd_y [expr {$row2_y + $source_half_h + 0.8}]
+set row1_y [expr {$vdd_y + 0.8 + $source_half_h}]
+set well_y1 [expr {$row1_y + $source_half_h + 0.7}]
+set bar1_y [expr {$row1_y + $source_half_h + 0.3}]
+set bar2_y [expr {$row2_y - $source_half_h - 0.3 - $bar_h}]
 set equaliser_y [expr {($gate_bar_y0 + $gate_bar_y1) / 2}]
-set rz_y [expr {-$driver_h - 1.0 - $rz_y1}]
+set rz_y [expr {-$driver_half_h - 1.0 - $rz_y1}]
 set rz_tail [expr {$rz_y - $rz_head}]
 set rz_bottom [expr {$rz_y + $rz_y0}]
 set island_y0 [expr {$rz_bottom - 1.75}]
+# The m3 under Rz's via stack must stay 1.34 um from the MIM (capm.11 in Magic) and 1.2 um
+# from the bottom plate (capm.2b in KLayout).
 set cc_top [expr {$island_y0 - 1.3}]
 set cc_y1 [expr {$cc_top - $cc_m3_y1}]
 set cc_y2 [expr {$cc_y1 - 2 * $cc_m3_y1 - 1.2}]
 set bottom_y [expr {$cc_y2 + $cc_m3_y0}]
 
 # horizontal plan
-set strap_x0 [expr {$driver_x + $driver_half + $strap_gap}]
+set strap_x0 [expr {$driver_x + $driver_half_w + $strap_gap}]
 set strap_x1 [expr {$strap_x0 + $strap_w}]
 set source_first [expr {$driver_x - ($source_row - 1) * $source_pitch / 2}]
-set source_half [expr {($source_row + 1) * $source_pitch / 2}]
+set row_half [expr {($source_row + 1) * $source_pitch / 2}]
 set cc_pitch [expr {-2 * $cc_cap_x0 + 1.2}]
 set cc_inner [expr {$driver_x - $cc_pitch / 2}]
 set cc_outer [expr {$driver_x + $cc_pitch / 2}]
@@ -156,9 +164,9 @@ set rz_x [expr {$cc_inner - $cc_cap_x1 + 1.0}]
 
 # supplies and the source units' n-well, across both halves
 tap_strip [expr {$strap_x1 - 0.4}] $vss_y psd psc
-tap_strip [expr {$driver_x + $source_half + 1.4}] $vdd_y nsd nsc
+tap_strip [expr {$driver_x + $row_half + 1.4}] $vdd_y nsd nsc
 set side 1
-rect nwell [expr {-$driver_x - $source_half - 1.8}] $well_y0 [expr {$driver_x + $source_half + 1.8}] $well_y1
+rect nwell [expr {-$driver_x - $row_half - 1.8}] $well_y0 [expr {$driver_x + $row_half + 1.8}] $well_y1
 
 # vbp bars joined on the centre line
 via 1 -0.13 [expr {$bar1_y + 0.02}] 0.13 [expr {$bar1_y + $bar_h - 0.02}]
@@ -167,25 +175,27 @@ rect m2 -0.2 $bar2_y 0.2 [expr {$bar1_y + $bar_h}]
 
 # o1 equaliser on the centre line, rst down to the bottom edge in m2
 place $equaliser 0 $equaliser_y equaliser 0 [list $eq_cx $eq_cy]
-rect m1 -0.15 [expr {$equaliser_y - $equaliser_h - 0.8}] 0.15 [expr {$equaliser_y - $equaliser_h - 0.2}]
-via 1 -0.13 [expr {$equaliser_y - $equaliser_h - 1.2}] 0.13 [expr {$equaliser_y - $equaliser_h - 0.6}]
-rect m2 -0.2 $bottom_y 0.2 [expr {$equaliser_y - $equaliser_h - 0.65}]
+set rst_y [expr {$equaliser_y - $equaliser_half_h}]
+rect m1 -0.15 [expr {$rst_y - 0.8}] 0.15 [expr {$rst_y - 0.2}]
+via 1 -0.13 [expr {$rst_y - 1.2}] 0.13 [expr {$rst_y - 0.6}]
+rect m2 -0.2 $bottom_y 0.2 [expr {$rst_y - 0.65}]
 
 foreach {side out o1} {-1 outp o1p 1 outn o1n} {
     set suffix [string index $out end]
 
     # driver: sources up to the vss tap, drains on one m2 rail, gates on an m1 bar
     place $driver $driver_x 0 driver_$suffix 0 [list $driver_cx $driver_cy]
-    rect m2 [expr {$driver_x - $driver_half - 0.3}] [expr {-$driver_h + 0.5}] $strap_x1 [expr {$driver_h - 0.5}]
+    rect m2 [expr {$driver_x - $driver_half_w - 0.3}] $drain_rail_y0 $strap_x1 [expr {$driver_half_h - 0.5}]
     for {set k 0} {$k <= $driver_fingers} {incr k} {
-        set x [expr {$driver_x - $driver_half + 0.145 + $k * $driver_pitch}]
+        set x [expr {$driver_x - $driver_half_w + 0.145 + $k * $driver_pitch}]
         if {$k % 2 == 0} {
             rect m1 [expr {$x - 0.115}] 0 [expr {$x + 0.115}] $vss_y
         } else {
-            via 1 [expr {$x - 0.13}] [expr {-$driver_h + 0.6}] [expr {$x + 0.13}] [expr {$driver_h - 0.6}]
+            via 1 [expr {$x - 0.13}] [expr {$drain_rail_y0 + 0.1}] \
+                [expr {$x + 0.13}] [expr {$driver_half_h - 0.6}]
         }
     }
-    rect m1 0.15 $gate_bar_y0 [expr {$driver_x + $driver_half - 0.3}] $gate_bar_y1
+    rect m1 0.15 $gate_bar_y0 [expr {$driver_x + $driver_half_w - 0.3}] $gate_bar_y1
 
     # source units in two rows: sources to the vdd tap between them, drains on an m2 rail
     foreach {row y cell offset bar_y} [list 1 $row1_y $source_up [list $up_cx $up_cy] $bar1_y \
@@ -197,17 +207,20 @@ foreach {side out o1} {-1 outp o1p 1 outn o1n} {
         for {set j 0} {$j <= $source_row} {incr j} {
             set x [expr {$source_first + ($j - 0.5) * $source_pitch}]
             if {$j % 2 == 0} {
-                rect m1 [expr {$x - 0.115}] [expr {min($y, $vdd_y)}] [expr {$x + 0.115}] [expr {max($y, $vdd_y)}]
+                rect m1 [expr {$x - 0.115}] [expr {min($y, $vdd_y)}] \
+                    [expr {$x + 0.115}] [expr {max($y, $vdd_y)}]
             } else {
                 via 1 [expr {$x - 0.13}] [expr {$y - 1.6}] [expr {$x + 0.13}] [expr {$y + 1.6}]
             }
         }
-        rect m1 0 $bar_y [expr {$source_first + ($source_row - 0.5) * $source_pitch}] [expr {$bar_y + $bar_h}]
+        set bar_x1 [expr {$source_first + ($source_row - 0.5) * $source_pitch}]
+        rect m1 0 $bar_y $bar_x1 [expr {$bar_y + $bar_h}]
     }
 
     # output strap in m3, from the upper source row down past the capacitors
     rect m3 $strap_x0 $bottom_y $strap_x1 [expr {$row1_y + 1.7}]
-    foreach {y h} [list 0 [expr {$driver_w / 2 - 0.6}] $row1_y 1.6 $row2_y 1.6] {
+    set drain_rail_y [expr {$drain_rail_y0 + $drain_rail_h / 2}]
+    foreach {y h} [list $drain_rail_y [expr {$drain_rail_h / 2 - 0.1}] $row1_y 1.6 $row2_y 1.6] {
         via 2 [expr {$strap_x0 + 0.1}] [expr {$y - $h}] [expr {$strap_x1 - 0.1}] [expr {$y + $h}]
     }
 
@@ -234,7 +247,7 @@ foreach {side out o1} {-1 outp o1p 1 outn o1n} {
     rect m3 [expr {$cc_inner + $cc_m3_x0}] $bottom_y $strap_x1 $cc_top
 
     # ports
-    label_port $o1 m1 [expr {($driver_x - $driver_half) / 2}] [expr {($gate_bar_y0 + $gate_bar_y1) / 2}]
+    label_port $o1 m1 [expr {($driver_x - $driver_half_w) / 2}] [expr {($gate_bar_y0 + $gate_bar_y1) / 2}]
     label_port $out m3 [expr {($strap_x0 + $strap_x1) / 2}] [expr {($row2_y + $vss_y) / 2}]
 }
 
