@@ -25,8 +25,8 @@ CONFIG = "signoff/ota.toml"
 LIMITS = ROOT / "signoff" / "ota.limits.toml"
 OUT = "build/datasheet"
 DOC = ROOT / "doc"
-EXTRACTED_MARK = "* ota_core, extracted by Magic"
-SOURCES = "extracted ota_core, other blocks from schematics"
+BLOCKS = ["ota_bias", "ota_core", "ota_stage2", "ota_cmfb"]
+SOURCES = "all four blocks extracted"
 
 # settle.py's own defaults, as the sh bench's post command uses them
 FULL_SCALE = 0.8
@@ -105,16 +105,18 @@ def read_row(values_csv, row):
 
 
 def require_extracted(run_dir):
-    """Every plotted run must have simulated the drawn core, as its captions say.
+    """Every plotted run must have simulated the four drawn blocks, as its captions say.
 
-    values.csv names these runs' netlist "schematic", because the other blocks are, so the
-    header of the run's own cells file is read instead.
+    values.csv names these runs' netlist "schematic", because the bench's kit cells are, so
+    the header of the run's own cells file is read instead.
     """
     cells = Path(run_dir) / "cells.spice"
     if not cells.is_file():
         raise PlotError(f"{cells}: missing")
-    if EXTRACTED_MARK not in cells.read_text().splitlines():
-        raise PlotError(f"{cells}: ota_core is not the extracted one")
+    lines = cells.read_text().splitlines()
+    for block in BLOCKS:
+        if f"* {block}, extracted by Magic" not in lines:
+            raise PlotError(f"{cells}: {block} is not the extracted one")
 
 
 def run_folder(out, bench, corner):

@@ -10,8 +10,10 @@ from conftest import CASES, ROOT
 sys.path.insert(0, str(ROOT / "doc"))
 import plots  # noqa: E402
 
-EXTRACTED = "* The cells of bench x\n* ota_core, extracted by Magic\n.subckt ota_core\n"
-SCHEMATIC = "* The cells of bench x\n* ota_core\n.subckt ota_core\n"
+EXTRACTED = ("* The cells of bench x\n* ota_bias, extracted by Magic\n* ota_core, extracted by Magic\n"
+             "* ota_stage2, extracted by Magic\n* ota_cmfb, extracted by Magic\n.subckt ota_core\n")
+# one block left schematic
+SCHEMATIC = EXTRACTED.replace("* ota_cmfb, extracted by Magic", "* ota_cmfb")
 
 
 def two_pole_loop(freq, fp2, gain=1000.0, fp1=1e3):
