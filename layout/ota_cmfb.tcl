@@ -11,25 +11,28 @@ set unit_w 4
 set unit_l 1
 set load_w 3
 set load_l 2
-set finger_w 33.33
+set finger_w 16.67
 set finger_l 1.5
 set cap_side 11.5
+set shunt_side 26
 
 # Resistor bars are drawn a little long, so that Magic extracts the schematic's l from each
-# bent bar: 8 x 67.41 gives 536.03, 2 x 23.51 gives 42.99 and 2 x 22.56 gives 41.09.
+# bent bar: 8 x 67.41 gives 536.03, 2 x 23.51 gives 42.99 and 2 x 21.81 gives 39.59.
+# A bar on an odd 0.005 um step extracts about 0.17 um long (2 x 21.815 gives 39.775), so
+# the bars stay on 0.01 um.
 set sense_bar 67.41
 set sense_bends 8
 set diode_bar 23.51
-set mirror_bar 22.56
-set split_l 12
+set mirror_bar 21.81
 
 # unit order in each row, one list for each diffusion (D is a dummy)
-set pair_islands {{D} {A A} {B B B B} {A A A A} {B B B B} {A A} {D}}
-set cascode_islands {{C C C C C C C C}}
+set pair_islands {{D} {A A B B B B A A A A B B B B A A} {D}}
+set cascode_islands {{C C C C}}
 set reference_islands {{D R R R R R R R R R R D}}
-set tail_islands {{D S S T T S S T T S S D} {D T T S S T T S S T T D}}
+set tail_islands {{D T T T T T T T T T T D}}
 set diode_islands {{D N N N N D}}
-set replica_islands {{D T T T T T T T T T T D}}
+# five replica units end on a drain, so their dummies stand apart
+set replica_islands {{D} {T T T T T} {D}}
 set mirror_islands {{D} {S} {S} {M1} {M2} {M3} {R1} {R2} {M4} {M5} {M6} {D}}
 
 # sense string segments, left to right
@@ -38,10 +41,10 @@ set string_order {P1 N1 P2 N2 N3 P3 N4 P4}
 set gds_out build/layout/ota_cmfb.gds
 
 # nets of each unit kind: gate, drain, source (a dummy has one net)
-set pair_nets {A {sense diode_sense source_sense} B {vocm diode_ref source_ref} D {vss}}
+set pair_nets {A {sense diode_sense source} B {vocm diode_ref source} D {vss}}
 set cascode_nets {C {vocm rep_gate rep_drain}}
 set reference_nets {R {rep_gate rep_drain vss} D {vss}}
-set tail_nets {S {rep_gate source_sense vss} T {rep_gate source_ref vss} D {vss}}
+set tail_nets {T {rep_gate source vss} D {vss}}
 set diode_nets {N {vcmfb vcmfb vss} D {vss}}
 set replica_nets {T {vbp rep_tail vdd} D {vdd}}
 set mirror_nets {D {vdd} S {diode_sense diode_sense vdd}
@@ -366,6 +369,7 @@ set sense_cell [magic::gencell_makecell sky130::sky130_fd_pr__res_high_po_0p35 w
     l $sense_bar nx $sense_bends snake 1 guard 0]
 load $sense_cell
 lassign [bbox_um xpc,xhrpoly] sense_x0 - sense_x1 -
+lassign [bbox_um *] sense_edge0 - sense_edge1 -
 lassign [bbox_um xpc] - sense_contact0 - -
 set diode_cell [magic::gencell_makecell sky130::sky130_fd_pr__res_high_po_0p35 w 0.35 \
     l $diode_bar nx 2 snake 1 guard 0]
@@ -375,15 +379,18 @@ set mirror_cell [magic::gencell_makecell sky130::sky130_fd_pr__res_high_po_0p35 
     l $mirror_bar nx 2 snake 1 guard 0]
 load $mirror_cell
 lassign [bbox_um xpc] - mirror_contact0 - -
-set split_cell [magic::gencell_makecell sky130::sky130_fd_pr__res_high_po_0p35 w 0.35 \
-    l $split_l nx 1 guard 0]
-load $split_cell
-lassign [bbox_um xpc] - - - split_contact1
 set cap_cell [magic::gencell_makecell sky130::sky130_fd_pr__cap_mim_m3_1 w $cap_side l $cap_side nx 1 ny 1]
 load $cap_cell
-lassign [bbox_um metal3] - cap_y0 - cap_y1
-lassign [bbox_um mimcap] top_x0 top_y0 - -
+lassign [bbox_um metal3] cap_x0 cap_y0 - cap_y1
+lassign [bbox_um mimcc] contact_x0 - contact_x1 -
+lassign [bbox_um mimcap] - top_y0 - -
 lassign [bbox_um metal4] - - plate_bar_x1 -
+set shunt_cell [magic::gencell_makecell sky130::sky130_fd_pr__cap_mim_m3_1 w $shunt_side l $shunt_side nx 1 ny 1]
+load $shunt_cell
+lassign [bbox_um metal3] shunt_x0 shunt_y0 - shunt_y1
+lassign [bbox_um mimcc] shunt_contact_x0 - shunt_contact_x1 -
+lassign [bbox_um mimcap] - shunt_top_y0 - -
+lassign [bbox_um metal4] - - shunt_bar_x1 -
 
 set geometry [dict create]
 load ota_cmfb
@@ -392,7 +399,7 @@ load ota_cmfb
 # sides, the diode_ref strap nearest the rows and away from the diode_sense and vcmfb straps.
 set half [expr {[row_width $tail $reference_islands] / 2.0}]
 set x [expr {-$half - 1.7}]
-foreach net {diode_ref source_sense source_ref diode_sense vcmfb split} {
+foreach net {diode_ref source diode_sense vcmfb} {
     dict set strap_x $net $x
     set x [expr {$x - $strap_pitch}]
 }
@@ -416,7 +423,7 @@ proc row_height {finger bars} {
 set pair_y 0
 set tap_y [tap_below $pair $pair_y]
 place_row pair $pair $pair_islands $pair_nets [expr {[row_width $pair $pair_islands] / 2.0 - $half}] $pair_y \
-    {{diode_sense -0.47 -0.34} {source_sense -0.22 -0.09} {source_ref 0.04 0.17} {diode_ref 0.34 0.47}} \
+    {{diode_sense -0.47 -0.34} {source -0.065 0.065} {diode_ref 0.34 0.47}} \
     {vocm sense} {vss} $tap_y
 place_row cascode $pair $cascode_islands $cascode_nets [expr {$half - [row_width $pair $cascode_islands] / 2.0}] $pair_y \
     {{rep_drain -0.4 -0.1} {rep_gate 0.1 0.4}} {vocm} {vss} $tap_y
@@ -428,24 +435,17 @@ place_row diode $diode $diode_islands $diode_nets [expr {[row_width $diode $diod
     {{vcmfb -0.05 0.05}} {vcmfb} {vss} $tap_y
 lappend taps $tap_y
 
-foreach row {reference_top tail_a tail_b reference_bottom} {
+# reference row between the two tail rows
+foreach row {tail_top reference tail_bottom} {
     set y [expr {$tap_y - 0.9 - [row_height $tail 1]}]
     set tap_y [tap_below $tail $y]
-    switch -glob $row {
-        reference* {
-            place_row $row $tail $reference_islands $reference_nets 0 $y \
-                {{rep_drain -0.15 0.15}} {rep_gate} {vss} $tap_y
-        }
-        tail_a {
-            place_row $row $tail [lrange $tail_islands 0 0] $tail_nets 0 $y \
-                {{source_sense -0.35 -0.05} {source_ref 0.05 0.35}} {rep_gate} {vss} $tap_y
-        }
-        tail_b {
-            place_row $row $tail [lrange $tail_islands 1 1] $tail_nets 0 $y \
-                {{source_sense -0.35 -0.05} {source_ref 0.05 0.35}} {rep_gate} {vss} $tap_y
-        }
+    if {$row eq "reference"} {
+        place_row $row $tail $reference_islands $reference_nets 0 $y \
+            {{rep_drain -0.15 0.15}} {rep_gate} {vss} $tap_y
+    } else {
+        place_row $row $tail $tail_islands $tail_nets 0 $y \
+            {{source -0.15 0.15}} {rep_gate} {vss} $tap_y
     }
-    dict set geometry $row y $y
     lappend taps $tap_y
 }
 
@@ -508,7 +508,7 @@ set finger_y [expr {$well_top + 1.8 + $finger_w / 2.0}]
 set finger_top [expr {$finger_y + $finger_w / 2.0}]
 set finger_bottom [expr {$finger_y - $finger_w / 2.0}]
 place_row fingers $replica {{F F}} {F {vcmi rep_gate rep_tail}} $finger_x $finger_y \
-    {{rep_tail 0.3 0.32}} {vcmi} {rep_gate} [expr {$finger_top + 1.0}]
+    {{rep_tail 0.28 0.32}} {vcmi} {rep_gate} [expr {$finger_top + 1.0}]
 foreach sign {-1 1} {
     set inner [expr {$finger_x + $sign * [dict get $replica pitch]}]
     set tap_x [expr {$inner + $sign * 0.795}]
@@ -523,17 +523,6 @@ rect nwell [expr {$finger_x - 3.3}] [expr {$finger_bottom - 0.5}] [expr {$finger
 via 1 [expr {$finger_x - 0.13}] [expr {$finger_top + 0.4}] [expr {$finger_x + 0.13}] [expr {$finger_top + 1.0}]
 set finger_drain [list [expr {$finger_x - 0.13}] [expr {$finger_top + 0.35}] [expr {$finger_x + 0.13}] [expr {$finger_top + 1.05}]]
 
-# split resistor between the pair's sources, in the left channel
-set split_x [dict get $strap_x split]
-set split_y [expr {[dict get $geometry reference_top y] - $split_contact1 + 1.0}]
-place $split_cell $split_x $split_y r_split
-set split_ends {}
-foreach sign {1 -1} {
-    set cy [expr {$split_y + $sign * ($split_contact1 - 1.08)}]
-    via 1 [expr {$split_x - 0.13}] [expr {$cy - 0.3}] [expr {$split_x + 0.13}] [expr {$cy + 0.3}]
-    lappend split_ends [list [expr {$split_x - 0.13}] [expr {$cy - 0.35}] [expr {$split_x + 0.13}] [expr {$cy + 0.35}]]
-}
-
 # sense strings below the rows, contacts up, with their links in m2 above them
 set string_pitch [expr {$sense_x1 - $sense_x0 + 0.48}]
 set string_count [llength $string_order]
@@ -546,7 +535,8 @@ for {set k 0} {$k < 4} {incr k} {
 lassign $tracks outp_track outn_track n_track p_track
 set contact_top [expr {[lindex $p_track 0] - 0.9}]
 set string_y [expr {$contact_top + $sense_contact0}]
-set first_x [expr {-($string_count - 1) * $string_pitch / 2.0}]
+set first_x [expr {$vdd_x - $sense_edge0}]
+set strings_x1 [expr {$first_x + ($string_count - 1) * $string_pitch + $sense_edge1}]
 
 # The strings are flattened into one cell, so that Magic writes one resistor implant over
 # them. Drawn as separate cells, the implant left 0.08 um slots between them (rpm.2).
@@ -587,20 +577,27 @@ foreach side {P N} track [list $p_track $n_track] {
 link $n_track [lindex [dict get $ends P4] 1] [lindex [dict get $ends N4] 1]
 set sense_end [expr {max([lindex [dict get $ends P4] 1], [lindex [dict get $ends N4] 1])}]
 
-# bypass capacitors right of the strings, top plates on sense
+# bypass capacitors right of the strings and the sense load below them, top plates on sense
 set sx [dict get $strap_x sense]
-set cap_x [expr {$sx - $top_x0 - 0.7}]
+set cap_x [expr {$strings_x1 + 1.0 - $cap_x0}]
+set shunt_x [expr {$strings_x1 + 1.0 - $shunt_x0}]
+foreach {x0 x1} [list [expr {$cap_x + $contact_x0}] [expr {$cap_x + $contact_x1}] \
+        [expr {$shunt_x + $shunt_contact_x0}] [expr {$shunt_x + $shunt_contact_x1}]] {
+    if {$sx - 0.4 < $x0 || $sx + 0.4 > $x1} {error "the sense strap misses a top plate"}
+}
 set cap_top_y [expr {[lindex $p_track 0] - 1.5 - $cap_y1}]
 set cap_bottom_y [expr {$cap_top_y - ($cap_y1 - $cap_y0) - 1.5}]
+set shunt_y [expr {$cap_bottom_y + $cap_y0 - 1.5 - $shunt_y1}]
 place $cap_cell $cap_x $cap_top_y cap_p
 place $cap_cell $cap_x $cap_bottom_y cap_n
+place $shunt_cell $shunt_x $shunt_y cap_g
 
-# sense from its strap down to the top plates in m4
+# sense from its strap straight down over the top plates in m4
 rect m2 $sense_end [lindex $n_track 0] [expr {$sx + 0.4}] [lindex $n_track 1]
 via 2 [expr {$sx - 0.3}] [expr {[lindex $n_track 0] + 0.05}] [expr {$sx + 0.3}] [expr {[lindex $n_track 1] - 0.05}]
 rect m3 [expr {$sx - 0.4}] [expr {[lindex $n_track 0] - 1.0}] [expr {$sx + 0.4}] [lindex $n_track 1]
 via 3 [expr {$sx - 0.3}] [expr {[lindex $n_track 0] - 0.9}] [expr {$sx + 0.3}] [expr {[lindex $n_track 0] - 0.3}]
-rect m4 [expr {$sx - 0.4}] [expr {$cap_bottom_y + $top_y0 + 0.3}] [expr {$sx + 0.4}] [expr {[lindex $n_track 0] - 0.3}]
+rect m4 [expr {$sx - 0.4}] [expr {$shunt_y + $shunt_top_y0 + 0.3}] [expr {$sx + 0.4}] [expr {[lindex $n_track 0] - 0.3}]
 
 # outp and outn from the strings' outer ends to the bottom plates' m4 bars. The m3 plate is
 # not touched from outside the capacitor cell, because Magic then reads it as unrelated m3.
@@ -619,6 +616,15 @@ foreach net {outp outn} segment {P1 N1} track [list $outp_track $outn_track] cy 
     set out_x [expr {$out_x + $strap_pitch}]
 }
 
+# sense load's bottom plate up to the lowest substrate tap, then over to the vss strap
+set ground_x [expr {$shunt_x + $shunt_bar_x1 + 1.2}]
+set ground_y [lindex $taps end]
+rect m4 [expr {$shunt_x + $shunt_bar_x1 - 0.3}] [expr {$shunt_y - 2.0}] [expr {$ground_x + 0.4}] [expr {$shunt_y + 2.0}]
+rect m4 [expr {$ground_x - 0.4}] [expr {$shunt_y - 2.0}] [expr {$ground_x + 0.4}] [expr {$ground_y + 0.4}]
+via 3 [expr {$ground_x - 0.3}] [expr {$ground_y - 0.3}] [expr {$ground_x + 0.3}] [expr {$ground_y + 0.3}]
+via 2 [expr {$ground_x - 0.3}] [expr {$ground_y - 0.3}] [expr {$ground_x + 0.3}] [expr {$ground_y + 0.3}]
+rect m2 $vss_x [expr {$ground_y - 0.4}] [expr {$ground_x + 0.4}] [expr {$ground_y + 0.4}]
+
 # straps and their joins
 proc joins {net shapes} {
     global strap_x
@@ -634,11 +640,10 @@ proc joins {net shapes} {
 joins vcmfb [list [rail_of mirror vcmfb] [rail_of diode vcmfb] [bar_of diode vcmfb]]
 joins diode_ref [list [bar_of mirror diode_ref] [rail_of pair diode_ref]]
 joins diode_sense [list [bar_of mirror diode_sense] [rail_of pair diode_sense]]
-joins source_sense [list [rail_of pair source_sense] [rail_of tail_a source_sense] [rail_of tail_b source_sense] [lindex $split_ends 0]]
-joins source_ref [list [rail_of pair source_ref] [rail_of tail_a source_ref] [rail_of tail_b source_ref] [lindex $split_ends 1]]
-joins rep_drain [list [rail_of cascode rep_drain] [rail_of reference_top rep_drain] [rail_of reference_bottom rep_drain]]
-joins rep_gate [list [rail_of cascode rep_gate] [bar_of reference_top rep_gate] [bar_of tail_a rep_gate] \
-    [bar_of tail_b rep_gate] [bar_of reference_bottom rep_gate] $finger_drain]
+joins source [list [rail_of pair source] [rail_of tail_top source] [rail_of tail_bottom source]]
+joins rep_drain [list [rail_of cascode rep_drain] [rail_of reference rep_drain]]
+joins rep_gate [list [rail_of cascode rep_gate] [bar_of tail_top rep_gate] [bar_of reference rep_gate] \
+    [bar_of tail_bottom rep_gate] $finger_drain]
 joins sense [list [bar_of pair sense]]
 strap [dict get $strap_x sense] [lindex [bar_of pair sense] 1] [lindex $n_track 1]
 joins rep_tail [list [rail_of replica rep_tail] [rail_of fingers rep_tail]]
