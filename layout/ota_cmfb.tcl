@@ -61,39 +61,8 @@ set island_gap 0.4
 set strap_w 0.8
 set strap_pitch 1.4
 
-# geometry helpers
-
-proc on_grid {value} {
-    return [format %.3f [expr {round($value / 0.005) * 0.005}]]
-}
-
-proc setbox {x0 y0 x1 y1} {
-    set xs [lsort -real [list $x0 $x1]]
-    set ys [lsort -real [list $y0 $y1]]
-    box values [on_grid [lindex $xs 0]]um [on_grid [lindex $ys 0]]um \
-        [on_grid [lindex $xs 1]]um [on_grid [lindex $ys 1]]um
-}
-
-proc rect {layer x0 y0 x1 y1} {
-    setbox $x0 $y0 $x1 $y1
-    paint $layer
-}
-
-proc via {level x0 y0 x1 y1} {
-    setbox $x0 $y0 $x1 $y1
-    sky130::via${level}_draw
-}
-
-proc bbox_um {layers} {
-    box values -1000um -1000um 1000um 1000um
-    select clear
-    select area $layers
-    set b [select bbox]
-    select clear
-    set result {}
-    foreach v $b {lappend result [expr {$v * 0.005}]}
-    return $result
-}
+# shared helpers
+source layout/common.tcl
 
 proc place {cell x y name {orient ""}} {
     setbox $x $y $x $y
@@ -316,23 +285,9 @@ proc place_row {row finger islands nets x y rails bars drops drop_y} {
     }
 }
 
-proc rail_of {row net} {
-    global geometry
-    return [dict get $geometry $row rail $net]
-}
-
 proc bar_of {row net} {
     global geometry
     return [dict get $geometry $row bar $net]
-}
-
-# Horizontal tap strip with licon, li, mcon and an m1 rail 1 um tall.
-proc tap_strip {x0 x1 y diffusion contact} {
-    rect $diffusion $x0 [expr {$y - 0.25}] $x1 [expr {$y + 0.25}]
-    rect $contact [expr {$x0 + 0.15}] [expr {$y - 0.085}] [expr {$x1 - 0.15}] [expr {$y + 0.085}]
-    rect li [expr {$x0 + 0.07}] [expr {$y - 0.085}] [expr {$x1 - 0.07}] [expr {$y + 0.085}]
-    rect mcon [expr {$x0 + 0.3}] [expr {$y - 0.085}] [expr {$x1 - 0.3}] [expr {$y + 0.085}]
-    rect m1 [expr {$x0 + 0.1}] [expr {$y - 0.5}] [expr {$x1 - 0.1}] [expr {$y + 0.5}]
 }
 
 # Vertical strap in m3 at x, and an m2 shape run out to it and joined by a via.

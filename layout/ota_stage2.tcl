@@ -23,15 +23,8 @@ set bar_h 0.3
 # finger put 27 fF of wiring between o1 and the output, 2 um leaves 19.5 fF.
 set drain_rail_h 2.0
 
-# geometry helpers
-
-proc on_grid {value} {
-    return [format %.3f [expr {round($value / 0.005) * 0.005}]]
-}
-
-proc setbox {x0 y0 x1 y1} {
-    box values [on_grid $x0]um [on_grid $y0]um [on_grid $x1]um [on_grid $y1]um
-}
+# shared helpers, and mirrored ones for the two halves
+source layout/common.tcl
 
 # Shapes are given in right-half coordinates and mirrored about x = 0 when side is -1.
 proc mirror {x0 y0 x1 y1} {
@@ -41,12 +34,12 @@ proc mirror {x0 y0 x1 y1} {
     return [list [expr {min($a, $b)}] $y0 [expr {max($a, $b)}] $y1]
 }
 
-proc rect {layer x0 y0 x1 y1} {
+proc mrect {layer x0 y0 x1 y1} {
     setbox {*}[mirror $x0 $y0 $x1 $y1]
     paint $layer
 }
 
-proc via {level x0 y0 x1 y1} {
+proc mvia {level x0 y0 x1 y1} {
     setbox {*}[mirror $x0 $y0 $x1 $y1]
     sky130::via${level}_draw
 }
@@ -68,17 +61,6 @@ proc label_port {name layer x y} {
     port make
 }
 
-proc bbox_um {layers} {
-    box values -1000um -1000um 1000um 1000um
-    select clear
-    select area $layers
-    set b [select bbox]
-    select clear
-    set result {}
-    foreach v $b {lappend result [expr {$v * 0.005}]}
-    return $result
-}
-
 # Make a device and read back its diffusion's half width and height, and the offset of its
 # centre from the cell's origin (gate contacts on one side only shift it).
 proc make_mos {kind w l nf topc botc} {
@@ -95,14 +77,14 @@ proc make_mos {kind w l nf topc botc} {
 }
 
 # Horizontal tap strip with licon, li, mcon and an m1 rail 1 um tall, symmetric about x = 0.
-proc tap_strip {half y diffusion contact} {
+proc centred_tap_strip {half y diffusion contact} {
     global side
     set side 1
-    rect $diffusion -$half [expr {$y - 0.25}] $half [expr {$y + 0.25}]
-    rect $contact [expr {0.15 - $half}] [expr {$y - 0.085}] [expr {$half - 0.15}] [expr {$y + 0.085}]
-    rect li [expr {0.07 - $half}] [expr {$y - 0.085}] [expr {$half - 0.07}] [expr {$y + 0.085}]
-    rect mcon [expr {0.3 - $half}] [expr {$y - 0.085}] [expr {$half - 0.3}] [expr {$y + 0.085}]
-    rect m1 [expr {0.1 - $half}] [expr {$y - 0.5}] [expr {$half - 0.1}] [expr {$y + 0.5}]
+    mrect $diffusion -$half [expr {$y - 0.25}] $half [expr {$y + 0.25}]
+    mrect $contact [expr {0.15 - $half}] [expr {$y - 0.085}] [expr {$half - 0.15}] [expr {$y + 0.085}]
+    mrect li [expr {0.07 - $half}] [expr {$y - 0.085}] [expr {$half - 0.07}] [expr {$y + 0.085}]
+    mrect mcon [expr {0.3 - $half}] [expr {$y - 0.085}] [expr {$half - 0.3}] [expr {$y + 0.085}]
+    mrect m1 [expr {0.1 - $half}] [expr {$y - 0.5}] [expr {$half - 0.1}] [expr {$y + 0.5}]
 }
 
 # generated cells
@@ -163,39 +145,39 @@ set cc_outer [expr {$driver_x + $cc_pitch / 2}]
 set rz_x [expr {$cc_inner - $cc_cap_x1 + 1.0}]
 
 # supplies and the source units' n-well, across both halves
-tap_strip [expr {$strap_x1 - 0.4}] $vss_y psd psc
-tap_strip [expr {$driver_x + $row_half + 1.4}] $vdd_y nsd nsc
+centred_tap_strip [expr {$strap_x1 - 0.4}] $vss_y psd psc
+centred_tap_strip [expr {$driver_x + $row_half + 1.4}] $vdd_y nsd nsc
 set side 1
-rect nwell [expr {-$driver_x - $row_half - 1.8}] $well_y0 [expr {$driver_x + $row_half + 1.8}] $well_y1
+mrect nwell [expr {-$driver_x - $row_half - 1.8}] $well_y0 [expr {$driver_x + $row_half + 1.8}] $well_y1
 
 # vbp bars joined on the centre line
-via 1 -0.13 [expr {$bar1_y + 0.02}] 0.13 [expr {$bar1_y + $bar_h - 0.02}]
-via 1 -0.13 [expr {$bar2_y + 0.02}] 0.13 [expr {$bar2_y + $bar_h - 0.02}]
-rect m2 -0.2 $bar2_y 0.2 [expr {$bar1_y + $bar_h}]
+mvia 1 -0.13 [expr {$bar1_y + 0.02}] 0.13 [expr {$bar1_y + $bar_h - 0.02}]
+mvia 1 -0.13 [expr {$bar2_y + 0.02}] 0.13 [expr {$bar2_y + $bar_h - 0.02}]
+mrect m2 -0.2 $bar2_y 0.2 [expr {$bar1_y + $bar_h}]
 
 # o1 equaliser on the centre line, rst down to the bottom edge in m2
 place $equaliser 0 $equaliser_y equaliser 0 [list $eq_cx $eq_cy]
 set rst_y [expr {$equaliser_y - $equaliser_half_h}]
-rect m1 -0.15 [expr {$rst_y - 0.8}] 0.15 [expr {$rst_y - 0.2}]
-via 1 -0.13 [expr {$rst_y - 1.2}] 0.13 [expr {$rst_y - 0.6}]
-rect m2 -0.2 $bottom_y 0.2 [expr {$rst_y - 0.65}]
+mrect m1 -0.15 [expr {$rst_y - 0.8}] 0.15 [expr {$rst_y - 0.2}]
+mvia 1 -0.13 [expr {$rst_y - 1.2}] 0.13 [expr {$rst_y - 0.6}]
+mrect m2 -0.2 $bottom_y 0.2 [expr {$rst_y - 0.65}]
 
 foreach {side out o1} {-1 outp o1p 1 outn o1n} {
     set suffix [string index $out end]
 
     # driver: sources up to the vss tap, drains on one m2 rail, gates on an m1 bar
     place $driver $driver_x 0 driver_$suffix 0 [list $driver_cx $driver_cy]
-    rect m2 [expr {$driver_x - $driver_half_w - 0.3}] $drain_rail_y0 $strap_x1 [expr {$driver_half_h - 0.5}]
+    mrect m2 [expr {$driver_x - $driver_half_w - 0.3}] $drain_rail_y0 $strap_x1 [expr {$driver_half_h - 0.5}]
     for {set k 0} {$k <= $driver_fingers} {incr k} {
         set x [expr {$driver_x - $driver_half_w + 0.145 + $k * $driver_pitch}]
         if {$k % 2 == 0} {
-            rect m1 [expr {$x - 0.115}] 0 [expr {$x + 0.115}] $vss_y
+            mrect m1 [expr {$x - 0.115}] 0 [expr {$x + 0.115}] $vss_y
         } else {
-            via 1 [expr {$x - 0.13}] [expr {$drain_rail_y0 + 0.1}] \
+            mvia 1 [expr {$x - 0.13}] [expr {$drain_rail_y0 + 0.1}] \
                 [expr {$x + 0.13}] [expr {$driver_half_h - 0.6}]
         }
     }
-    rect m1 0.15 $gate_bar_y0 [expr {$driver_x + $driver_half_w - 0.3}] $gate_bar_y1
+    mrect m1 0.15 $gate_bar_y0 [expr {$driver_x + $driver_half_w - 0.3}] $gate_bar_y1
 
     # source units in two rows: sources to the vdd tap between them, drains on an m2 rail
     foreach {row y cell offset bar_y} [list 1 $row1_y $source_up [list $up_cx $up_cy] $bar1_y \
@@ -203,36 +185,36 @@ foreach {side out o1} {-1 outp o1p 1 outn o1n} {
         for {set i 0} {$i < $source_row} {incr i} {
             place $cell [expr {$source_first + $i * $source_pitch}] $y source_$suffix${row}_$i 0 $offset
         }
-        rect m2 [expr {$source_first - $source_pitch / 2 - 0.3}] [expr {$y - 1.7}] $strap_x1 [expr {$y + 1.7}]
+        mrect m2 [expr {$source_first - $source_pitch / 2 - 0.3}] [expr {$y - 1.7}] $strap_x1 [expr {$y + 1.7}]
         for {set j 0} {$j <= $source_row} {incr j} {
             set x [expr {$source_first + ($j - 0.5) * $source_pitch}]
             if {$j % 2 == 0} {
-                rect m1 [expr {$x - 0.115}] [expr {min($y, $vdd_y)}] \
+                mrect m1 [expr {$x - 0.115}] [expr {min($y, $vdd_y)}] \
                     [expr {$x + 0.115}] [expr {max($y, $vdd_y)}]
             } else {
-                via 1 [expr {$x - 0.13}] [expr {$y - 1.6}] [expr {$x + 0.13}] [expr {$y + 1.6}]
+                mvia 1 [expr {$x - 0.13}] [expr {$y - 1.6}] [expr {$x + 0.13}] [expr {$y + 1.6}]
             }
         }
         set bar_x1 [expr {$source_first + ($source_row - 0.5) * $source_pitch}]
-        rect m1 0 $bar_y $bar_x1 [expr {$bar_y + $bar_h}]
+        mrect m1 0 $bar_y $bar_x1 [expr {$bar_y + $bar_h}]
     }
 
     # output strap in m3, from the upper source row down past the capacitors
-    rect m3 $strap_x0 $bottom_y $strap_x1 [expr {$row1_y + 1.7}]
+    mrect m3 $strap_x0 $bottom_y $strap_x1 [expr {$row1_y + 1.7}]
     set drain_rail_y [expr {$drain_rail_y0 + $drain_rail_h / 2}]
     foreach {y h} [list $drain_rail_y [expr {$drain_rail_h / 2 - 0.1}] $row1_y 1.6 $row2_y 1.6] {
-        via 2 [expr {$strap_x0 + 0.1}] [expr {$y - $h}] [expr {$strap_x1 - 0.1}] [expr {$y + $h}]
+        mvia 2 [expr {$strap_x0 + 0.1}] [expr {$y - $h}] [expr {$strap_x1 - 0.1}] [expr {$y + $h}]
     }
 
     # Rz below the driver's inner end, its head on the gate bar and its tail down to the top plates
     place $rz $rz_x $rz_y rz_$suffix
-    rect m1 [expr {$rz_x - 0.5}] [expr {$rz_y + $rz_head - 0.4}] [expr {$rz_x + 0.5}] $gate_bar_y1
-    via 1 [expr {$rz_x - 0.4}] [expr {$rz_tail + 0.3}] [expr {$rz_x + 0.4}] [expr {$rz_tail + 1.5}]
-    rect m2 [expr {$rz_x - 0.45}] [expr {$rz_bottom - 1.0}] [expr {$rz_x + 0.45}] [expr {$rz_tail + 1.55}]
-    via 2 [expr {$rz_x - 0.4}] [expr {$rz_bottom - 0.95}] [expr {$rz_x + 0.4}] [expr {$rz_bottom - 0.4}]
-    rect m3 [expr {$rz_x - 0.45}] $island_y0 [expr {$rz_x + 0.45}] [expr {$rz_bottom - 0.35}]
-    via 3 [expr {$rz_x - 0.4}] [expr {$island_y0 + 0.05}] [expr {$rz_x + 0.4}] [expr {$rz_bottom - 1.15}]
-    rect m4 [expr {$rz_x - 0.45}] $cc_y1 [expr {$rz_x + 0.45}] [expr {$rz_bottom - 1.1}]
+    mrect m1 [expr {$rz_x - 0.5}] [expr {$rz_y + $rz_head - 0.4}] [expr {$rz_x + 0.5}] $gate_bar_y1
+    mvia 1 [expr {$rz_x - 0.4}] [expr {$rz_tail + 0.3}] [expr {$rz_x + 0.4}] [expr {$rz_tail + 1.5}]
+    mrect m2 [expr {$rz_x - 0.45}] [expr {$rz_bottom - 1.0}] [expr {$rz_x + 0.45}] [expr {$rz_tail + 1.55}]
+    mvia 2 [expr {$rz_x - 0.4}] [expr {$rz_bottom - 0.95}] [expr {$rz_x + 0.4}] [expr {$rz_bottom - 0.4}]
+    mrect m3 [expr {$rz_x - 0.45}] $island_y0 [expr {$rz_x + 0.45}] [expr {$rz_bottom - 0.35}]
+    mvia 3 [expr {$rz_x - 0.4}] [expr {$island_y0 + 0.05}] [expr {$rz_x + 0.4}] [expr {$rz_bottom - 1.15}]
+    mrect m4 [expr {$rz_x - 0.45}] $cc_y1 [expr {$rz_x + 0.45}] [expr {$rz_bottom - 1.1}]
 
     # Cc, 2 x 2 plates with the contact bars outwards, so the top plates join in m4 between them
     set plate 0
@@ -242,9 +224,9 @@ foreach {side out o1} {-1 outp o1p 1 outn o1n} {
             incr plate
         }
     }
-    rect m4 [expr {$cc_inner - $cc_cap_x1 + 0.2}] [expr {$cc_y2 + $cc_cap_y0 + 0.2}] \
+    mrect m4 [expr {$cc_inner - $cc_cap_x1 + 0.2}] [expr {$cc_y2 + $cc_cap_y0 + 0.2}] \
         [expr {$cc_outer + $cc_cap_x1 - 0.2}] [expr {$cc_y1 + $cc_cap_y1 - 0.2}]
-    rect m3 [expr {$cc_inner + $cc_m3_x0}] $bottom_y $strap_x1 $cc_top
+    mrect m3 [expr {$cc_inner + $cc_m3_x0}] $bottom_y $strap_x1 $cc_top
 
     # ports
     label_port $o1 m1 [expr {($driver_x - $driver_half_w) / 2}] [expr {($gate_bar_y0 + $gate_bar_y1) / 2}]

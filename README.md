@@ -8,7 +8,7 @@ sampling capacitors and 2 pF of load a side, a 0.8 V differential step settled t
 The datasheet for the ADC designer is [doc/datasheet.md](doc/datasheet.md).
 
 ```
-   ibias 10 uA                               vocm
+   ibias 10 uA                            vocm, vcmi
         |                                      |
    +----------+   vbp                   +-------------+
    | ota_bias |------------------------>|  ota_cmfb   |  Rcm || Ccm sense,
@@ -29,71 +29,85 @@ reset level of the S/H, `vcmi` = 0.6 V. The second stage is an nfet_01v8_lvt com
 stage a side with a pfet_01v8_lvt source load, compensated by cap_mim_m3_1 Miller capacitors in
 series with res_high_po nulling resistors. The CMFB senses the output common mode through
 2 Mohm res_high_po resistors bypassed by MIM capacitors and drives the gate line of the whole
-first-stage NMOS load. Its reference current comes from a replica of the input branch (vbp
-units into pair fingers whose gates sit at two thirds of `vocm`), so that the loads' nominal
-current follows the tail's at every corner. `vocm` therefore sinks about 1 uA, and the
-replica assumes `vcmi` = 2/3 `vocm` as in the S/H.
+first-stage NMOS load. Its reference current comes from a replica of a sixth of the input
+branch (vbp units into pair fingers whose gates are on the `vcmi` pin), so that the loads'
+nominal current follows the tail's at every corner. A capacitor on the sense node makes the
+sense network a lag, so the CM loop has twice the gain at DC that it has at its crossover.
+`vocm` and `vcmi` only drive gates.
 
-| Block | File | Ports |
-|---|---|---|
-| `ota_bias` | `cells/ota_bias.spice` | vdd vss ibias vbn vbp |
-| `ota_core` | `cells/ota_core.spice` | vdd vss inp inn o1p o1n vbp vcmfb |
-| `ota_stage2` | `cells/ota_stage2.spice` | vdd vss o1p o1n outp outn vbp rst |
-| `ota_cmfb` | `cells/ota_cmfb.spice` | vdd vss outp outn vocm vcmfb vbp |
-| `ota` (top) | `cells/ota.spice` | vdd vss ibias vocm inp inn outp outn rst |
+| Block | File | Layout script | Ports |
+|---|---|---|---|
+| `ota_bias` | `cells/ota_bias.spice` | `layout/ota_bias.tcl` | vdd vss ibias vbp vbp_units |
+| `ota_core` | `cells/ota_core.spice` | `layout/ota_core.tcl` | vdd vss inp inn o1p o1n vbp vcmfb |
+| `ota_stage2` | `cells/ota_stage2.spice` | `layout/ota_stage2.tcl` | vdd vss o1p o1n outp outn vbp rst |
+| `ota_cmfb` | `cells/ota_cmfb.spice` | `layout/ota_cmfb.tcl` | vdd vss outp outn vocm vcmi vcmfb vbp |
+| `ota` (top) | `cells/ota.spice` | | vdd vss ibias vocm vcmi inp inn outp outn rst |
 
 The `rst` input closes an nfet_01v8_lvt switch between o1p and o1n. It is asserted in the
 reset phase (phi1) and must be released with phi1, after the top-plate switches (phi1e) have
-opened. Outside the S/H it is held low.
+opened. Outside the S/H it is held low. `vcmi` is the input common mode that the S/H's
+top-plate switches set (0.6 V), and the CMFB's replica sits at it. The bias block brings the
+gates of its vbp units out on `vbp_units`, so that a bench can break the vbp loop there. The
+top joins it to `vbp`.
 
 ## Results
 
 The figures are from the whole run `signoff run signoff/ota.toml`, in which every bench
-simulates the drawn core as extracted from its layout (`make layout`, capacitance only) and
-the other three blocks from their schematics with estimated wire loads between the blocks,
-in the S/H of kit switches and capacitors. Each is the worst over the five corners (tt; ss at
-1.62 V and ff at 1.98 V, each at -40 and 85 C) unless a corner is named.
+simulates all four blocks as extracted from their layouts (`make layout`, capacitance only),
+with estimated wire loads on the nets between the blocks, in the S/H of kit switches and
+capacitors. Each is the worst over the five corners (tt; ss at 1.62 V and ff at 1.98 V, each
+at -40 and 85 C) unless a corner is named.
 
-| Row | Limit | Result | Bench |
+| Row | Limit | Result, all four blocks extracted | Bench |
 |---|---|---|---|
 | Open-loop DC gain | >= 66 dB | 71.3 dB (ff_hot) | `ol` |
 | Gain at typical (stretch) | >= 72 dB | 72.2 dB | `ol` |
-| Differential-loop phase margin | >= 55 deg | 77.1 deg (ff_hot) | `lb_dm` |
-| CM-loop phase margin | >= 50 deg | 52.1 deg (ff_hot) | `lb_cm` |
-| Settling to 0.05 % | <= 300 ns | 151 ns (ss_hot) | `sh` |
+| Differential-loop phase margin | >= 55 deg | 77.5 deg (ff_hot) | `lb_dm` |
+| CM-loop phase margin | >= 50 deg | 59.9 deg (ff_hot) | `lb_cm` |
+| Settling to 0.05 % | <= 300 ns | 157 ns (ss_hot) | `sh` |
 | Held output against 0.8 V | <= 0.5 % | 0.063 % (ff_hot), 0.054 % at tt | `sh` |
-| Offset sigma, 100 samples at ss_cold | <= 2 mV | 1.21 mV | `ol` |
+| Offset sigma, 100 samples at ss_cold | <= 2 mV | 1.10 mV | `ol` |
 | Samples of the first 40 with 66 dB and 6 mV | >= 38 | 40 | `ol` |
 | Offset shift under a 0.5 mV/um gradient | <= 0.25 mV | 0.023 mV (ff_cold) | `grad` |
-| Output CM 10 us after power-up in hold | <= 10 mV | 2.18 mV (ss_cold) | `startup` |
-| Power at typical | <= 1 mW | 0.724 mW | `startup` |
+| Output CM 10 us after power-up in hold | <= 10 mV | 1.68 mV (ff_hot) | `startup` |
+| Power at typical | <= 1 mW | 0.633 mW | `startup` |
 | Input noise at 100 kHz (stretch), estimated from .noise | <= 40 nV/rtHz | 26.0 nV/rtHz (ff_hot) | `noise` |
-| Verilog-A model against the transistor S/H on settling | <= 15 % | 4.13 % (ff_hot) | `model` |
+| Verilog-A model against the transistor S/H on settling | <= 15 % | 6.92 % (ff_hot) | `model` |
 
-The core's own configuration, `signoff run signoff/ota_core.toml`, ends SIGNOFF PASS: no DRC
-error in the kit's KLayout deck or Magic's full rules, an LVS match, and `gain_core` from
-71.3 dB (ff_hot) to 72.7 dB with the core extracted. The core is 45.7 by 55.9 um
-(2569 um2, `doc/ota_core_layout.png`).
+Each drawn block has its own configuration of kind analog, which ends SIGNOFF PASS: no DRC
+error in the kit's KLayout deck or Magic's full rules, an LVS match, and the block's row at the
+five corners with that block extracted and the others from their schematics.
+
+| Configuration | Row | Result | Area | Picture |
+|---|---|---|---|---|
+| `signoff/ota_core.toml` | `gain_core`, >= 66 dB | 71.3 dB (ff_hot) | 45.7 x 55.9 um, 2569 um2 | `doc/ota_core_layout.png` |
+| `signoff/ota_stage2.toml` | `pm_diff_stage2`, >= 55 deg | 77.6 deg (ff_hot) | 105.4 x 79.8 um, 8405 um2 | `doc/ota_stage2_layout.png` |
+| `signoff/ota_cmfb.toml` | `pm_cm_cmfb`, >= 50 deg | 61.2 deg (ff_hot) | 83.5 x 144.5 um, 12069 um2 | `doc/ota_cmfb_layout.png` |
+| `signoff/ota_bias.toml` | `pm_vbp_bias`, >= 45 deg | 103.5 deg (ff_hot) | 57.4 x 48.0 um, 2753 um2 | `doc/ota_bias_layout.png` |
 
 The project adds rows of its own, all met at every corner:
 
-| Row | Limit | Result | Bench |
+| Row | Limit | Result, all four blocks extracted | Bench |
 |---|---|---|---|
 | `input_window`, `vcmi` inside the pair's input window | >= 100 mV | 182 mV (ss_cold) | `icmr` |
 | `switch_ron`, S/H switch resistance | <= 2 kohm | 1.56 kohm (ss_cold) | `ron` |
-| `linearity`, half-scale against full-scale gain error | <= 0.05 % | 0.0042 % (ss_hot) | `sh` |
-| `top_plate_floor`, lowest top-plate voltage | >= 50 mV | 226 mV (ss_cold) | `sh` |
-| `memory`, held output's memory of the previous sample | <= 0.05 % | 2.3e-6 % (ss_cold) | `sh` |
-| `vocm_mismatch`, first 40 samples at ss_cold with the output CM within 10 mV | >= 38 | 39 | `ol` |
-| `pm_vbp`, phase margin of the vbp bias loop | >= 45 deg | 104.4 deg (ff_hot) | `lb_vbp` |
+| `linearity`, half-scale against full-scale gain error | <= 0.05 % | 0.0043 % (ss_hot) | `sh` |
+| `top_plate_floor`, lowest top-plate voltage | >= 50 mV | 230 mV (ss_hot) | `sh` |
+| `memory`, held output's memory of the previous sample | <= 0.05 % | 7.8e-5 % (tt) | `sh` |
+| `vocm_mismatch`, first 40 samples at ss_cold with the output CM within 10 mV at the operating point | >= 38 | 40 | `ol` |
+| `startup_mismatch`, first 40 samples at ss_cold with the output CM within 10 mV 10 us after power-up | >= 39 | 40 | `startup` |
+| `pm_vbp`, phase margin of the vbp bias loop | >= 45 deg | 103.5 deg (ff_hot) | `lb_vbp` |
 | `model_gain`, DC gain of the fitted model | >= 66 dB | 71.3 dB (ff_hot) | `model` |
 
-`make crossings` runs the shortest benches at fourteen crossings of the ranges, outside CI.
-Every row that they feed is met there; the table is in `doc/design_notes.md`. Three planted
-faults are caught in the whole run: a Miller capacitor tied to the other output fails
-`pm_diff`, the pair's fingers grouped apart in the layout script (LVS still matches) fail
-`gradient`, and the CMFB's sensing resistors typed as 20 kohm instead of 2 Mohm fail both
-`gain` and `model_gain` (63.1 dB at ff_hot). `signoff/pending` is empty.
+`icmr` and `ron` hold kit devices alone, so their figures are schematic.
+
+CROSSINGS_SENTENCE Four planted faults are caught in the whole run. A Miller
+capacitor tied to the other output (in the stage-2 script and schematic alike) fails
+`pm_diff`. The pair's fingers grouped apart in the core's script (LVS still matches) fail
+`gradient`. The CMFB's sensing resistors typed 100 times short in its script and schematic
+fail both `gain` and `model_gain` (62.7 dB at ff_hot). `signoff/pending` holds only the
+chopped mode, which is not built yet: its rows, the `ota_chop` cell, the `sh_chop`, `logic`
+and `flow` benches and the logic fault.
 
 ## Use
 
@@ -103,10 +117,10 @@ make check      # the tests and a whole signoff run on each configuration, as CI
 make datasheet  # the datasheet's plots in doc/, from runs of their own in build/datasheet
 ```
 
-All three install the Python packages they use first (`tools/install_deps.sh`) and draw the core
-first (`make layout` writes `build/layout/ota_core.gds` and a flat extraction with the real net
-names, `build/layout/ota_core.ext`, which the gradient bench reads). `make layout-png` redraws
-`doc/ota_core_layout.png` from that GDS. `make icmr` and `make ron` print the input windows of
+All three install the Python packages they use first (`tools/install_deps.sh`) and draw the
+four blocks first (`make layout` writes `build/layout/BLOCK.gds` for each, and a flat
+extraction of the core with the real net names, `build/layout/ota_core.ext`, which the
+gradient bench reads). `make layout-png` redraws `doc/BLOCK_layout.png` from those GDS files. `make icmr` and `make ron` print the input windows of
 the three pair types at ss_cold and the switch resistance at ss_cold and ss_hot, and `make
 crossings` runs the crossings.
 
@@ -127,7 +141,7 @@ transistor OTA for the model by instantiating `ota_model` instead of `ota`:
 * S/H on the behavioural OTA at tt
 .include build/signoff/ota/spec/model/tt/ota_model.spice
 ...
-Xdut vdd 0 ibias vocm inp inn outp outn rst ota_model
+Xdut vdd 0 ibias vocm vcmi inp inn outp outn rst ota_model
 ...
 .control
 pre_osdi build/model/ota.osdi
@@ -156,6 +170,8 @@ unity-gain frequency is near gm1 / (2 pi cc), each output slews at i1max / cc, a
 equaliser is half on at V(vdd) / 2. There are no events (`cross`, `timer`, `transition`, `@`
 blocks), because OpenVAF compiles them and simulates them wrongly. Every model current except
 that of the input capacitors returns to vss, so no DC current flows into `vocm`, `inp` or `inn`.
+The `vcmi` pin is there so that the model drops into a transistor deck unchanged. It draws no
+current, and the model does not use its level.
 
 | Parameter | Unit | Meaning |
 |---|---|---|
