@@ -101,7 +101,10 @@ The project adds rows of its own, all met at every corner:
 
 `icmr` and `ron` hold kit devices alone, so their figures are schematic.
 
-CROSSINGS_SENTENCE Four planted faults are caught in the whole run. A Miller
+`make crossings` runs the shortest benches at fourteen crossings of the ranges, outside CI,
+with all four blocks extracted. Every row that they feed is met there, with pm_cm 61.0 deg and
+settling 161.6 ns at their worst crossings. The table is in `doc/design_notes.md`. Four
+planted faults are caught in the whole run. A Miller
 capacitor tied to the other output (in the stage-2 script and schematic alike) fails
 `pm_diff`. The pair's fingers grouped apart in the core's script (LVS still matches) fail
 `gradient`. The CMFB's sensing resistors typed 100 times short in its script and schematic

@@ -2,8 +2,7 @@
 
 These notes explain abate-skew: why the pair is what it is, where the levels sit, how the core
 is drawn, and what went wrong on the way. Unless a figure names another run, it is from the
-whole run `signoff run signoff/ota.toml`, with the drawn core extracted and the other three
-blocks from their schematics.
+whole run `signoff run signoff/ota.toml`, with all four blocks extracted from their layouts.
 
 ## Pair choice and input common mode
 
@@ -54,12 +53,14 @@ nfet_01v8_lvt alone (2/0.15): 1.07 kohm at ss_cold and 1.39 kohm at ss_hot at 0.
 | stage-2 driver | 105 uA | 17 | 843 mV | nfet_01v8_lvt 210/2 |
 | stage-2 source load, 50 vbp units | 105 uA | 11 | 604 mV | pfet_01v8_lvt |
 | CMFB error pair | 10 uA | 17 | 79 mV | nfet_01v8_lvt, eight 4/1 a side |
-| CMFB tail, reference units | 10 uA a side | 16 | 221 mV | nfet_01v8 4/4 |
+| CMFB tail, 20 reference units | 20 uA | 16 | 221 mV | nfet_01v8 4/4, one tail for both sides |
 
 Currents and gm/Id are at tt; margins (Vds - Vdsat) are from the `ol` bench at ss_cold. The
-margins of the core's devices are those of the first cut's schematic, because the extracted
-core's devices are renumbered and cannot be probed. `ol` now prints the core's headroom from
-its nets instead: at ss_cold the tail has 253 mV of Vsd and the pair 796 mV.
+margins are those of the first cut's schematic, because extracted devices are renumbered and
+cannot be probed, and the CMFB's tail was then two tails of ten units. `ol` now prints the
+headroom from nets instead: at ss_cold the tail has 253 mV of Vsd and the pair 796 mV, and
+the stage-2 drivers have 899 mV of Vds and their source units 721 mV of Vsd (`driver_vds_mv`,
+`source_vsd_mv`).
 
 ## Layout
 
@@ -109,6 +110,67 @@ wells: 83 fF from the pair's well (the tail node) to the substrate and 32 fF fro
 well (vdd). o1p carries 73 fF of wiring capacitance and o1n 50 fF. The dummies' diffusions
 and gates and the longer of the two drain straps are on the o1p side.
 
+### Stage 2, the CMFB and the bias block
+
+The other three blocks are drawn the same way, each by its own script (`layout/ota_stage2.tcl`,
+`layout/ota_cmfb.tcl`, `layout/ota_bias.tcl`) from the kit's generators, with no router, and
+each has a configuration of kind analog that holds its one row with that block extracted and
+the others from their schematics. The four scripts share their geometry helpers
+(`layout/common.tcl`), and the core and the bias block also share the procs that place a row
+of abutted fingers and work out its diffusion nets (`layout/rows.tcl`). The figures below are from those runs
+(`signoff run signoff/BLOCK.toml`), which end SIGNOFF PASS with no DRC error in either deck.
+
+| Block | Size | Area | Wiring | LVS | Row, worst of five corners |
+|---|---|---|---|---|---|
+| `ota_stage2` | 105.4 x 79.8 um | 8405 um2 | 843 fF | 113 devices, 8 ports | `pm_diff_stage2` 77.6 deg (ff_hot) |
+| `ota_cmfb` | 83.5 x 144.5 um | 12069 um2 | 431 fF | 90 devices, 8 ports | `pm_cm_cmfb` 61.2 deg (ff_hot) |
+| `ota_bias` | 57.4 x 48.0 um | 2753 um2 | 202 fF | 49 devices, 5 ports | `pm_vbp_bias` 103.5 deg (ff_hot) |
+
+- **Stage 2** is two halves mirrored about the centre line, plus side on the left. Both sides'
+  source units share one n-well at the top, two rows of 25 abutted 4/1 units a side with a
+  vdd tap strip between them and the vbp bars joined on the centre line. Below them are a vss
+  tap strip and the two nf=21 drivers. Their drains go to a 2 um m2 rail over the top of the
+  fingers only, since a rail over the whole finger put 27 fF between o1 and the output (now
+  19.5 fF). The equaliser sits between the two gate bars, and each Rz sits below its driver's
+  inner end with its head on the gate bar, which keeps o1 at about 51 fF of wiring a side.
+  Cc is four 21.5 um plates a side, with the bottom plates (m3) filled into one plate on the
+  output and joined to an m3 strap on the block's outer edge, and the top plates joined in m4
+  down to Rz. The schematic writes each plate with its top plate (m4) first.
+- **The CMFB** has the mirror row (D S S M M M R R M M M D, each unit with its own source
+  resistor above it, all bent alike) and the five replica units in one n-well at vdd, with the
+  two replica fingers above in their own well on rep_tail. Below come the error pair as one
+  island of sixteen units in the order 2 4 4 4 2 (A B A B A) with dummies, the four cascodes,
+  the vcmfb diode row, and three rows of 4/4 units (tail, reference, tail) whose reference sits
+  on the tails' centroid. The sense strings are eight eight-fold serpentines in the order
+  P1 N1 P2 N2 N3 P3 N4 P4, which is common-centroid, with the two bypass capacitors and the
+  sense load to their right under one m4 sense strap. Extraction adds 23.7 fF to diode_ref,
+  26.5 fF to vcmfb, 39.2 fF to the error pair's source and 117.5 fF to sense, of which about
+  60 fF is the extra MIM capacitance described below. The first drawing read pm_cm 57.95 deg
+  at ff_hot. diode_ref then carried 39 fF, 8 fF of it to each of diode_sense and vcmfb from
+  parallel rails. The diode drains were tied to their own gate pads and the diode_ref strap
+  placed nearest the rows.
+- **The bias block** has the reference and copy units in one row of 21 abutted nfet fingers
+  (D A A B B B B A A A A B B A A B B A A B D, centroids 0.2 of a finger apart) inside a p-tap
+  ring, the cascodes in the row above, the pfet units and the vbp diode in one row in an
+  n-well at vdd, and XPCAS as four 16/1 fingers in its own well on pdrain. The three
+  resistors are serpentines whose extracted lengths are written into the schematic
+  (33.99, 459.96 and 369.99 um).
+
+The kit's generators step a bent resistor's extracted length by about 0.2 um as a bar's
+length steps on the 0.005 um grid, and a bar on an odd step extracts about 0.17 um long, so
+every bent resistor was drawn at a bar length found by extraction. Every resistor body
+extracts on vss. Magic's `res_high_po_0p35`, which the generator draws, is in this kit's
+model set only a wrapper of the generic `res_high_po` with w = 0.35, so the two read the same
+534 kohm at tt for l = 536 um. The schematics now name the drawn flavour anyway.
+
+Magic extracts a capacitance between the two plates of every cap_mim_m3_1 cell, on top of the
+device: 41.2 fF for a lone 21.5 um plate and 59.7 fF for a 26 um plate, about the m4-over-m3
+overlap rate applied across the top plate. The capm plate lies between those two metals, so
+this looks counted twice. It puts about 4.6 % more on each Miller capacitor in every
+extracted run, and it is most of the 8 ns by which settling at ss_hot grew when stage 2 was
+drawn (148.8 ns with stage 2 from its schematic, 156.7 ns drawn). We leave it in, since it
+errs on the slow side.
+
 ## Gradient
 
 The `grad` bench applies a linear threshold gradient of 0.5 mV/um to the fingers of the pair
@@ -141,64 +203,81 @@ by the distance between the two sides' centroids times g.
 
 `make crossings` runs `ol`, `lb_dm`, `lb_cm`, `sh` and `startup` once at fourteen crossings of
 the specification's ranges, with the configuration `crossings/ota.toml` (outside `signoff/`,
-so CI does not run it). The table is from that run (`build/crossings/spec/values.csv`), with
-the drawn core extracted and the other blocks from their schematics. Every row of the
-specification that these benches feed is met at every crossing. The stretch gain of 72 dB,
-which is only asked at typical, is missed at seven of them (70.0 dB worst, fs at 1.62 V, 85 C).
+so CI does not run it). The table is from that run (`build/crossings/spec/values.csv`, 2 min
+45 s on eight cores), with all four blocks extracted. Every row of the specification that
+these benches feed is met at every crossing. The stretch gain of 72 dB, which is only asked at
+typical, is missed at seven of them (70.0 dB worst, fs at 1.62 V, 85 C).
 
 | Crossing | Conditions | Gain (dB) | pm_diff (deg) | pm_cm (deg) | Settling (ns) | Held error (%) | Output CM (mV) | Memory (%) |
 |---|---|---|---|---|---|---|---|---|
-| ff_lv_cold | ff, 1.62 V, -40 C | 72.14 | 78.1 | 56.2 | 109.8 | 0.061 | 0.98 | 7.8e-07 |
-| ff_lv_hot | ff, 1.62 V, 85 C | 70.73 | 76.5 | 53.1 | 124.0 | 0.074 | 0.16 | 4.8e-07 |
-| ss_hv_cold | ss, 1.98 V, -40 C | 72.85 | 83.1 | 66.3 | 128.1 | 0.046 | 0.34 | 1.2e-04 |
-| ss_hv_hot | ss, 1.98 V, 85 C | 72.33 | 80.0 | 63.2 | 147.5 | 0.049 | 1.19 | 2.8e-07 |
-| sf_lv_cold | sf, 1.62 V, -40 C | 71.86 | 79.7 | 63.6 | 118.2 | 0.058 | 4.61 | 4.7e-05 |
-| sf_lv_hot | sf, 1.62 V, 85 C | 71.30 | 77.5 | 61.8 | 131.1 | 0.063 | 4.42 | 5.4e-07 |
-| sf_hv_cold | sf, 1.98 V, -40 C | 72.46 | 80.9 | 62.0 | 113.3 | 0.051 | 0.08 | 5.7e-07 |
-| sf_hv_hot | sf, 1.98 V, 85 C | 71.86 | 78.2 | 58.8 | 130.9 | 0.055 | 0.79 | 4.7e-07 |
-| fs_lv_cold | fs, 1.62 V, -40 C | 72.30 | 80.1 | 61.2 | 126.2 | 0.056 | 0.89 | 2.3e-07 |
-| fs_lv_hot | fs, 1.62 V, 85 C | 70.00 | 78.2 | 58.5 | 143.5 | 0.074 | 0.04 | 3.3e-07 |
-| fs_hv_cold | fs, 1.98 V, -40 C | 72.81 | 81.3 | 60.6 | 121.7 | 0.050 | 0.92 | 6.4e-06 |
-| fs_hv_hot | fs, 1.98 V, 85 C | 70.57 | 79.0 | 57.6 | 140.8 | 0.063 | 2.21 | 1.6e-07 |
-| ss_rc_low | ss, 1.62 V, -40 C, res and cap low | 72.28 | 75.9 | 55.8 | 104.4 | 0.058 | 1.56 | 3.7e-06 |
-| ff_rc_high | ff, 1.98 V, 85 C, res and cap high | 71.35 | 80.9 | 63.9 | 154.9 | 0.055 | 1.61 | 8.5e-06 |
+| ff_lv_cold | ff, 1.62 V, -40 C | 72.13 | 78.5 | 62.4 | 112.1 | 0.061 | 0.32 | 1.6e-04 |
+| ff_lv_hot | ff, 1.62 V, 85 C | 70.73 | 76.9 | 61.0 | 127.7 | 0.074 | 0.54 | 1.0e-05 |
+| ss_hv_cold | ss, 1.98 V, -40 C | 72.85 | 83.3 | 68.6 | 133.1 | 0.046 | 0.16 | 7.7e-06 |
+| ss_hv_hot | ss, 1.98 V, 85 C | 72.33 | 80.3 | 67.1 | 152.8 | 0.050 | 1.12 | 1.4e-05 |
+| sf_lv_cold | sf, 1.62 V, -40 C | 71.85 | 80.0 | 64.1 | 124.8 | 0.056 | 3.13 | 2.5e-06 |
+| sf_lv_hot | sf, 1.62 V, 85 C | 71.29 | 77.8 | 66.3 | 136.9 | 0.063 | 2.78 | 7.1e-06 |
+| sf_hv_cold | sf, 1.98 V, -40 C | 72.46 | 81.2 | 65.7 | 116.9 | 0.051 | 0.16 | 6.1e-05 |
+| sf_hv_hot | sf, 1.98 V, 85 C | 71.86 | 78.5 | 64.2 | 134.0 | 0.055 | 1.03 | 1.9e-05 |
+| fs_lv_cold | fs, 1.62 V, -40 C | 72.30 | 80.5 | 65.6 | 131.0 | 0.056 | 0.40 | 5.0e-06 |
+| fs_lv_hot | fs, 1.62 V, 85 C | 69.99 | 78.6 | 64.3 | 149.1 | 0.074 | 0.55 | 2.8e-05 |
+| fs_hv_cold | fs, 1.98 V, -40 C | 72.80 | 81.6 | 64.7 | 127.3 | 0.050 | 0.58 | 4.4e-06 |
+| fs_hv_hot | fs, 1.98 V, 85 C | 70.56 | 79.3 | 63.4 | 147.1 | 0.063 | 1.77 | 9.3e-06 |
+| ss_rc_low | ss, 1.62 V, -40 C, res and cap low | 72.28 | 76.5 | 61.8 | 105.8 | 0.058 | 0.53 | 1.7e-05 |
+| ff_rc_high | ff, 1.98 V, 85 C, res and cap high | 71.35 | 81.1 | 67.2 | 161.6 | 0.055 | 1.11 | 1.0e-06 |
 
 The output CM column is `startup.vocm_err_mv`, the held error is `sh.gain_err_pct` and the
-memory is `sh.memory_pct`. Before the repairs of the reset, the output CM and the unit copies,
-the first cut read 10.4 to 17 mV of output CM at four of these crossings (sf at both ends, fs
-hot, ss at 1.98 V hot), and `lb_cm` failed at ss, 1.98 V, 85 C, where its 1 kHz sweep start
-read -45.9 deg.
+memory is `sh.memory_pct`. Against the previous table, taken with only the core drawn, pm_cm
+rose from 53.1 to 61.0 deg at its worst crossing (ff_lv_hot) and the worst output CM fell from
+4.61 to 3.13 mV (sf_lv_cold), while settling at its worst crossing (ff_rc_high) grew from
+154.9 to 161.6 ns with the drawn stage 2. Before the repairs of the reset, the output CM and
+the unit copies, the first cut read 10.4 to 17 mV of output CM at four of these crossings (sf
+at both ends, fs hot, ss at 1.98 V hot), and `lb_cm` failed at ss, 1.98 V, 85 C, where its
+1 kHz sweep start read -45.9 deg.
 
 ## Behaviour worth knowing
 
 - **Output common mode.** The CMFB sets the load current, so the output CM sits off `vocm` by
   the mismatch between the loads' nominal current and the tail current, divided by the CM
-  transconductance. That transconductance is fixed by the CM crossover, so every 1 % of
-  current error costs about 1.8 mV at ss_cold and 2.5 mV at ff_hot. The tail's current moves
-  with its Vsd, from 53.3 uA at ss_cold (253 mV) to 64.4 uA at ff_hot (969 mV), and the first
-  cut took the loads' nominal current from vbn. With the tail written as 30 separate units
-  the output CM was 12.1 mV high at ss_cold and 12.1 mV low at ff_hot (`ol`, schematic), and
-  40 mismatch samples spread to 20 mV, mostly from the four vbp units that the tail copies.
-  The CMFB's reference now comes from a replica of the input branch: 30 vbp units into eight
-  pair fingers whose gates sit at 2/3 of `vocm`, that is at `vcmi`. The replica carries half
-  the tail current within 0.05 % at all five corners, because its units see exactly the
-  tail's Vsd. It feeds 60 nfet units in a cascode whose gate is on `vocm`, which puts their
-  drains at the error pair's sources, and the error pair's tails copy them. The reference-side
-  pfet diodes and the mirror are degenerated by 0.2 V, and the error pair is eight 4/1
-  units a side. What remains is the matching of the tail's own 30
-  units against the replica's (about 1.9 % of current), of the mirror (0.9 %), of the vcmfb
-  diode against the loads (0.6 %) and the error pair's offset. These are sigmas over 40
-  samples at ss_cold of an operating-point run that printed the branch currents, on the
-  schematic before the last trim. With the extracted core, the vcmfb diode doubled (below)
-  and everything else in, `ol` at ss_cold puts 39 of the first 40 samples within 10 mV, with
-  a sigma of 2.8 mV and 12.8 mV worst over 100 samples, and `startup` spreads from 0.2 to
-  14.7 mV over 40 samples (`signoff sim signoff/ota.toml ol --corner ss_cold` and `startup
-  --samples 40`). Without mismatch `startup` reads 2.18 mV at worst (ss_cold).
-- **The CM loop's second pole.** The vcmfb node carries the eight L = 4 load gates. With the
-  replica CMFB and the extracted core, pm_cm was 49.0 deg at ff_hot. The vcmfb diode is now
-  four load fingers at 30 uA fed by a six-unit mirror, twice the diode's transconductance for
-  the same loop gain, so the crossover stays at 4.65 MHz (tt) and pm_cm is 52.1 deg at ff_hot.
-  The extra 15 uA costs 27 uW.
+  loop's transconductance at DC. The tail's current moves with its Vsd, from 53.3 uA at
+  ss_cold (253 mV) to 64.4 uA at ff_hot (969 mV), so the loads' nominal current comes from a
+  replica of the input branch: vbp units into pair fingers at the core pair's current density,
+  with their gates on the `vcmi` pin. The units then see exactly the tail's Vsd and carry a
+  fixed fraction of its current at every corner. The replica feeds the reference, nfet units
+  under a cascode whose gate is on `vocm`, which puts their drains at the error pair's source,
+  and the error pair's tail copies them.
+
+  The first replica was a full copy (30 units and eight fingers, 60 uA), with its gates at two
+  thirds of `vocm` from a divider, so the IP silently assumed `vcmi` = 2/3 `vocm`, and the CMFB
+  drew 111 uA. A sixth of it (five units, two 16.67/1.5 fingers, 10 uA) fits the 60 uA budget,
+  but five vbp units against the tail's thirty put about 2.9 % of current mismatch between
+  them, against 1.6 % before. With 11 kohm between the error pair's split sources (needed for
+  the CM margin, below), 40 samples of `ol` at ss_cold spread to 7.5 mV rms and only 29 were
+  within 10 mV (schematic CMFB, extracted core).
+
+  The cure is more CM loop gain at DC without more at the crossover. The sense node now
+  carries a 1.35 pF MIM to vss besides the two 265 fF bypasses. The node follows the output CM
+  fully below about 80 kHz, but only through the capacitive divider, about a third, near the
+  crossover. The error pair then needs no degeneration: its two tails are one, and the DC loop
+  gain doubles while the crossover and the margin stay where they were. The doublet costs
+  about 3 deg at the crossover. The mirror's source resistors are 7.9 % shorter than the
+  diodes' (39.6 against 43 um), which centres the output CM within 1.7 mV of `vocm` at the
+  five corners. In the whole run `ol` puts all 100 samples at ss_cold within 7.9 mV (3.4 mV
+  rms), and the 40 samples of `startup` at ss_cold read 0.44 to 7.01 mV (3.55 mV rms), rows
+  `vocm_mismatch` and `startup_mismatch`. The CMFB draws 60 uA and the OTA 0.633 mW at tt.
+
+  The replica's size was a trade between these two figures. On the schematic CMFB, with the
+  lag and the trim, `ol` over 40 samples at ss_cold read 3.6 mV rms with five units, and with
+  ten units (0.652 mW) 38 of 40 within 10 mV before the trim. Without the lag, ten, fifteen
+  and thirty units all gave about 5.2 mV rms, because the mirror and the error pair then weigh
+  as much as the replica.
+- **The CM loop's poles.** The CM loop runs from the outputs through the sense node, the error
+  pair, the degenerated diode and the 6:2 mirror to vcmfb, the gate line of the eight L = 4
+  load fingers and the four-finger vcmfb diode. The diode_ref node and vcmfb each put a pole
+  near 15 MHz at ff_hot (node probes on `lb_cm`, schematic), and together they cost about
+  35 deg at the old 5.4 MHz crossover. The crossover is now 3.2 MHz at ff_hot and 2.2 MHz at
+  ss_cold, which leaves pm_cm between 59.9 deg (ff_hot) and 68.7 deg (ss_cold) with all four
+  blocks extracted. A vcmfb diode of six fingers at 45 uA lost 1.2 deg instead of gaining,
+  because its nine mirror units loaded diode_ref more than the diode moved vcmfb's pole.
 - **Reset of the OTA in phi1.** In phi1 the output switch shorts outp to outn, and the step
   that this puts through the Miller capacitors throws o1 apart. Without help o1 relaxes only
   through the first stage's output resistance, so at the end of phi1 o1p - o1n was still
@@ -213,8 +292,8 @@ read -45.9 deg.
   same previous sample, so that `linearity` measures the gain's dependence on amplitude alone.
 - **The vbp loop.** vbp is made by a loop: the vbp units, the PMOS cascode that holds their
   drains, and the level shift from the cascode's drain back up to vbp. The `lb_vbp` bench
-  breaks it at the units' gates (`ota_bias_loop` brings them out on their own pin, and
-  `ota_bias` joins the two) and loads vbp with its 160 user units. The return ratio is about
+  breaks it at the units' gates (`ota_bias` brings them out on their own pin, `vbp_units`,
+  and the top joins it to `vbp`) and loads vbp with its 160 user units. The return ratio is about
   3.6 at low frequency with its dominant pole near 1 MHz on the users' gates, and crosses
   over at 3.8 to 5.8 MHz with 104 to 107 deg of margin (tt, ss_cold, ff_hot, schematic). The
   shift bypass puts a zero near the crossover, which is why the margin is above 90 deg.
@@ -256,10 +335,17 @@ extracted, so that the model sees the same circuit as every other bench.
   frequency 1 to 2 % lower. The model has no output clipping at the rails and no noise.
 
 Against the transistor S/H, with one full-scale step of each sign, the model's settling time is
-within 1.9 to 4.1 % at the five corners. The worst is at ff_hot, where the model settles the
-rising step in 122.2 ns against the transistors' 117.4 ns. Its
-fitted gain is that of the open loop, 71.3 dB at ff_hot. These are from `signoff sim
-signoff/ota.toml model` at the five corners, with the core extracted.
+within 2.3 to 6.9 % at the five corners. The worst is at ff_hot, where the model settles both
+steps in 130.2 ns against the transistors' 121.8 ns (rising) and 127.2 ns (falling). Its
+fitted gain is that of the open loop, 71.3 dB at ff_hot. These are from the whole run, with all
+four blocks extracted. With the first CMFB the worst was 4.1 % (122.2 against 117.4 ns), and
+with the first CMFB and the drawn stage 2 it was 3.1 % (`signoff sim` of `sh` and `model` at
+ss_hot and ff_hot). So the new CMFB moved the transistors, not the model: at ff_hot they settle
+in 121.8 and 127.2 ns with it, against 126.6 and 131.2 ns with the first CMFB, while the model
+reads 130.2 and 130.6 ns. A change of the model's gcm to its low-frequency Y reading moves its
+settling by less than 0.1 ns, so the model's CM loop speed is not the cause. The model's second
+stage is linear and its two steps stay equal, while the transistors' steps differ by 5 ns. We
+have not traced that asymmetry further.
 
 ## Design failures
 
@@ -304,3 +390,22 @@ signoff/ota.toml model` at the five corners, with the core extracted.
 | LVS: the gates of the pair's dummies on a net of their own, off vdd | the vdd straps were placed from a variable that the next line had reused for the tail rail's extent | the gate bar's extent kept under its own name |
 | the replica's eight pair fingers were named XRP1 to XRP8, as the CM sensing resistors XRP1 to XRP4 are | a copy of the unit names; ngspice kept both sets, since a resistor and a MOSFET expand to devices of different names | the fingers renamed XRF1 to XRF8 |
 | the fit's slew run took 9 to 25 s and its current was noisy | in a transient a 1 F port's current is a numerical derivative, and the solver took about 20 iterations a step | o1, the outputs and the servo held by sources set to their operating-point levels, about 2 s |
+| pm_cm 51.6 deg at ff_hot (`lb_cm`, core extracted) with the sixth-size replica and 6 kohm between the error pair's sources | the diode_ref and vcmfb poles, each near 15 MHz, cost about 35 deg at the 5.4 MHz crossover | the crossover lowered to 3.2 MHz at ff_hot through the sense lag, not through degeneration: 59.9 deg with all four blocks extracted |
+| 29 of 40 samples within 10 mV (`ol` at ss_cold, 7.5 mV rms) once the replica was a sixth and the error pair had 11 kohm between its sources | five vbp units against the tail's thirty, about 2.9 % of current, over a CM transconductance held down for the margin | a 1.35 pF sense load makes a lag, and the error pair lost its degeneration, which doubles the DC loop gain at the same crossover: 100 of 100 within 7.9 mV (`ol`), 40 of 40 within 7.0 mV (`startup`) |
+| replica units of 8/2 instead of 4/1, to halve their mismatch, put the output CM 61 to 89 mV off `vocm` at the five corners (`ol`) | an 8/2 unit on the tail's vbp carries another current than the 4/1 units it should copy (another model bin) | units of the tail's own size |
+| output CM 1.5 to 3.1 mV below `vocm` at every corner once the error pair lost its degeneration | the mirror's 4.4 % trim had been set with the split, degenerated error pair | mirror source resistors 7.9 % shorter than the diodes' (39.6 against 43 um) |
+| a vcmfb diode of six fingers at 45 uA lost 1.2 deg of pm_cm at ff_hot instead of gaining | its nine mirror units loaded diode_ref more than the larger diode moved the vcmfb pole | four fingers kept |
+| LVS of stage 2: vdd shorted to outp and outn | with gate contacts on one side only, the generator moves the diffusion off the cell's origin, and the lower source row used the upper row's offset | each device placed by its diffusion centre, read back from its generated cell |
+| capm.11 (Magic) and capm.2b (KLayout) at Rz's via stack in stage 2, and capm.11 at the CMFB's output connections and the bias block's via3 | m3 that is not part of a capacitor came within 1.34 um of the MIM | m3 islands kept 1.3 um from the plates, and the CMFB's outputs reach the bottom plates through the generator's m4 bar |
+| the kit's 2 x 2 MIM array left the bottom plates of its two columns unjoined, with its contact bar between the columns | the generator's array layout | four single plates with their contact bars outwards, top plates joined in m4 |
+| resistor terminals and the bias block's ring read back as empty boxes | in a res_high_po cell Magic's layers are xhrpoly and xpc, not poly and psd | terminals read from xpc |
+| snake resistors had no mcon or m1 on their terminals | the generator draws a snake's terminals in li only | an mcon column and m1 added on each terminal |
+| bent resistors extracted short or long (20 x 23 um gave 458.31 um, 8 x 67.405 gave 536.69) | Magic takes a fixed amount off each bend, and a bar on an odd 0.005 um step extracts long | bar lengths found by extraction and kept on 0.01 um, the extracted lengths written into the bias schematic |
+| LVS of the CMFB: vdd shorted to vocm, vcmi, vcmfb and vbp | gate-bar shapes stored as x0 y0 y1 x1, so the straps painted huge m2 | shapes stored as x0 y0 x1 y1 |
+| LVS of the CMFB counted 10 resistors against 11, and sense lacked its string ends | no via2 between the sense link and its strap | the via2 added |
+| met1.2 (Magic) at every row-end dummy of the CMFB | the dummy-gate hook ran 0.1 um above the gate pad, and two vias came 0.085 um apart on the mirror row | the hook drawn over the pad and bridged in m1 |
+| rpm.1a and rpm.2 (KLayout), 14 of each, between the CMFB's sense strings | each serpentine cell writes its own resistor implant, which left 0.08 um slots | the eight strings flattened into one cell |
+| the five replica units could not share diffusions with both end dummies | an odd run of units ends on rep_tail, so an abutted dummy would be kept by LVS | the replica row drawn as a dummy, five units and a dummy standing apart |
+| port labels of the bias block moved onto via2 | the labels fell on vias at the tracks' ends | labels between the first two vias |
+| a probe of the bias script failed with "wrong # args" | a helper proc named `scan` replaced Tcl's own `scan`, as `snap` once replaced Magic's | helper renamed |
+| settling at ss_hot 156.7 ns with stage 2 drawn, against 148.8 ns from its schematic (`sh`) | the extracted Miller capacitors read about 4.6 % high, mostly Magic's plate-to-plate capacitance on each MIM cell (see Layout) | none: the error is on the slow side, and the row holds 143 ns of margin |
