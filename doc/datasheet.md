@@ -121,7 +121,7 @@ switches and capacitors. "Extracted" in the tables means this netlist. The bench
 
 | Run | Command | What it holds | Time |
 |---|---|---|---|
-| whole run | `signoff run signoff/ota.toml` | every bench at the five corners, 100 mismatch samples of `ol` and 40 of `startup` at ss_cold, the planted faults | WHOLE_TIME |
+| whole run | `signoff run signoff/ota.toml` | every bench at the five corners, 100 mismatch samples of `ol` and 40 of `startup` at ss_cold, the planted faults | about 5 min on eight cores (219 s of rows, 69 s of faults) |
 | block runs | `signoff run signoff/BLOCK.toml` for `ota_core`, `ota_stage2`, `ota_cmfb`, `ota_bias` | DRC, LVS and extraction of the block, its one row at the five corners | about 10 s each |
 | crossings run | `make crossings` | `ol`, `lb_dm`, `lb_cm`, `sh` and `startup` at fourteen crossings, in `build/crossings` | 2 min 45 s on eight cores |
 | datasheet runs | `make datasheet` | the runs behind the plots, in `build/datasheet` | 2 min 40 s (runs of 12, 51 and 86 s) |
