@@ -249,17 +249,8 @@ place_row pmos $punit $pmos_order $pmos_nets $pmos_x $pmos_y \
 tie_end_dummies pmos $punit $pmos_order $pmos_nets $pmos_y 1
 
 lassign [dict get $geometry pmos strips] px0 px1
-set tap_y [expr {$pmos_y + [dict get $punit pad_top] + 0.8}]
+set tap_y [well_and_tap pmos $punit $pmos_y]
 set well_right [expr {$px1 + 1.8}]
-rect nwell [expr {$px0 - 1.8}] [expr {$pmos_y - [dict get $punit pad_top] - 0.065}] \
-    $well_right [expr {$tap_y + 0.6}]
-tap_strip [expr {$px0 - 1.4}] [expr {$px1 + 1.4}] $tap_y nsd nsc
-lassign [rail_of pmos vdd] x0 vy0 x1 vy1
-foreach {ex0 ex1} [list [expr {$px0 - 1.2}] [expr {$px0 - 0.6}] [expr {$px1 + 0.6}] [expr {$px1 + 1.2}]] {
-    rect m2 $ex0 $vy0 $ex1 [expr {$tap_y + 0.45}]
-    via1 $ex0 [expr {$tap_y - 0.3}] $ex1 [expr {$tap_y + 0.3}]
-}
-rect m2 [expr {$px0 - 1.2}] $vy0 [expr {$px1 + 1.2}] $vy1
 
 # diode: its drain rail down to its gate bar at the left end
 lassign [rail_of pmos vbp] x0 ry0 x1 ry1

@@ -334,18 +334,20 @@ set mirror_cell [magic::gencell_makecell sky130::sky130_fd_pr__res_high_po_0p35 
     l $mirror_bar nx 2 snake 1 guard 0]
 load $mirror_cell
 lassign [bbox_um xpc] - mirror_contact0 - -
-set cap_cell [magic::gencell_makecell sky130::sky130_fd_pr__cap_mim_m3_1 w $cap_side l $cap_side nx 1 ny 1]
-load $cap_cell
-lassign [bbox_um metal3] cap_x0 cap_y0 - cap_y1
-lassign [bbox_um mimcc] contact_x0 - contact_x1 -
-lassign [bbox_um mimcap] - top_y0 - -
-lassign [bbox_um metal4] - - plate_bar_x1 -
-set shunt_cell [magic::gencell_makecell sky130::sky130_fd_pr__cap_mim_m3_1 w $shunt_side l $shunt_side nx 1 ny 1]
-load $shunt_cell
-lassign [bbox_um metal3] shunt_x0 shunt_y0 - shunt_y1
-lassign [bbox_um mimcc] shunt_contact_x0 - shunt_contact_x1 -
-lassign [bbox_um mimcap] - shunt_top_y0 - -
-lassign [bbox_um metal4] - - shunt_bar_x1 -
+# A MIM cell and where its generator put the bottom plate (m3), its contact, the top
+# plate's lower edge and the right end of its m4 bar.
+proc make_mim {side} {
+    set cell [magic::gencell_makecell sky130::sky130_fd_pr__cap_mim_m3_1 w $side l $side nx 1 ny 1]
+    load $cell
+    lassign [bbox_um metal3] x0 y0 - y1
+    lassign [bbox_um mimcc] contact_x0 - contact_x1 -
+    lassign [bbox_um mimcap] - top_y0 - -
+    lassign [bbox_um metal4] - - bar_x1 -
+    return [list $cell $x0 $y0 $y1 $contact_x0 $contact_x1 $top_y0 $bar_x1]
+}
+lassign [make_mim $cap_side] cap_cell cap_x0 cap_y0 cap_y1 contact_x0 contact_x1 top_y0 plate_bar_x1
+lassign [make_mim $shunt_side] shunt_cell shunt_x0 shunt_y0 shunt_y1 shunt_contact_x0 \
+    shunt_contact_x1 shunt_top_y0 shunt_bar_x1
 
 set geometry [dict create]
 load ota_cmfb

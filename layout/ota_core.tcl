@@ -110,16 +110,7 @@ foreach dx [list [expr {0.7 * $bx0}] [expr {0.7 * $bx1}]] {
 
 # tail well, its tap at vdd above the row, and end straps from the vdd rail
 lassign [dict get $geometry tail strips] tx0 tx1
-set tap_y [expr {$tail_y + [dict get $tail pad_top] + 0.8}]
-rect nwell [expr {$tx0 - 1.8}] [expr {$tail_y - [dict get $tail pad_top] - 0.065}] \
-    [expr {$tx1 + 1.8}] [expr {$tap_y + 0.6}]
-tap_strip [expr {$tx0 - 1.4}] [expr {$tx1 + 1.4}] $tap_y nsd nsc
-lassign [rail_of tail vdd] x0 vy0 x1 vy1
-foreach {ex0 ex1} [list [expr {$tx0 - 1.2}] [expr {$tx0 - 0.6}] [expr {$tx1 + 0.6}] [expr {$tx1 + 1.2}]] {
-    rect m2 $ex0 $vy0 $ex1 [expr {$tap_y + 0.45}]
-    via1 $ex0 [expr {$tap_y - 0.3}] $ex1 [expr {$tap_y + 0.3}]
-}
-rect m2 [expr {$tx0 - 1.2}] $vy0 [expr {$tx1 + 1.2}] $vy1
+set tap_y [well_and_tap tail $tail $tail_y]
 
 # substrate tap at vss below the loads, and end straps from the source rail and the dummies' gates
 lassign [dict get $geometry load strips] lx0 lx1

@@ -174,6 +174,24 @@ proc place_row {row finger order nets x y rails top_bars bottom_bars} {
     }
 }
 
+# n-well around a pfet row, a vdd tap strip above it, and m2 end straps from the row's vdd
+# rail up to the tap; returns the tap's y
+proc well_and_tap {row finger y} {
+    global geometry
+    lassign [dict get $geometry $row strips] x0 x1
+    set tap_y [expr {$y + [dict get $finger pad_top] + 0.8}]
+    rect nwell [expr {$x0 - 1.8}] [expr {$y - [dict get $finger pad_top] - 0.065}] \
+        [expr {$x1 + 1.8}] [expr {$tap_y + 0.6}]
+    tap_strip [expr {$x0 - 1.4}] [expr {$x1 + 1.4}] $tap_y nsd nsc
+    lassign [rail_of $row vdd] - vy0 - vy1
+    foreach {ex0 ex1} [list [expr {$x0 - 1.2}] [expr {$x0 - 0.6}] [expr {$x1 + 0.6}] [expr {$x1 + 1.2}]] {
+        rect m2 $ex0 $vy0 $ex1 [expr {$tap_y + 0.45}]
+        via1 $ex0 [expr {$tap_y - 0.3}] $ex1 [expr {$tap_y + 0.3}]
+    }
+    rect m2 [expr {$x0 - 1.2}] $vy0 [expr {$x1 + 1.2}] $vy1
+    return $tap_y
+}
+
 # A label sits on a small box at the middle of its shape, clear of the vias.
 proc label_port {name layer x0 y0 x1 y1 {x ""}} {
     if {$x eq ""} {set x [expr {($x0 + $x1) / 2.0}]}
