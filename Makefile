@@ -3,6 +3,9 @@ PDK_ROOT ?= /opt/pdk
 MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 PYTHON_EXE ?= /opt/eda/bin/python3
 OPENVAF ?= openvaf
+# the project's Python environment (tools/install_deps.sh), first on PATH for every recipe,
+# so that the tests and signoff's post and command steps run in it
+export PATH := $(CURDIR)/build/venv/bin:$(PATH)
 # numpy and matplotlib, for the datasheet's plots
 PLOT_PYTHON ?= python3
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
