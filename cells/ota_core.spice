@@ -36,19 +36,21 @@ XTAIL29 tail vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=1 nf=1 ad=1.16 as=1.1
 XTAIL30 tail vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 * pair row, D A B B A A B B A D, 7.5 uA a finger
-* The bodies sit on the tail node in their own n-well. Abutted single fingers put every
+* The bodies sit on vdd. Their body effect raises the pair's Vsg at ff and hot, where the
+* tail has Vsd to spare, so the pair stays saturated at a low input common mode, and it
+* costs little at ss and cold, where the tail is short. Abutted single fingers put every
 * A-B boundary on the tail, so each end A finger's outer drain, and the dummy diffusion it
 * shares, is o1p. The dummies are written as drawn, off with both sides on o1p.
-XPD1 o1p vdd o1p tail sky130_fd_pr__pfet_01v8_lvt w=25 l=1.5 nf=1 ad=7.25 as=7.25 pd=50.58 ps=50.58 $ row-end dummy
-XPA1 o1p inp tail tail sky130_fd_pr__pfet_01v8_lvt w=25 l=1.5 nf=1 ad=7.25 as=7.25 pd=50.58 ps=50.58 $ 150 um2 a side for offset, gm/Id near 12
-XPB1 o1n inn tail tail sky130_fd_pr__pfet_01v8_lvt w=25 l=1.5 nf=1 ad=7.25 as=7.25 pd=50.58 ps=50.58 $ matched to A
-XPB2 o1n inn tail tail sky130_fd_pr__pfet_01v8_lvt w=25 l=1.5 nf=1 ad=7.25 as=7.25 pd=50.58 ps=50.58 $ matched to A
-XPA2 o1p inp tail tail sky130_fd_pr__pfet_01v8_lvt w=25 l=1.5 nf=1 ad=7.25 as=7.25 pd=50.58 ps=50.58 $ as A
-XPA3 o1p inp tail tail sky130_fd_pr__pfet_01v8_lvt w=25 l=1.5 nf=1 ad=7.25 as=7.25 pd=50.58 ps=50.58 $ as A
-XPB3 o1n inn tail tail sky130_fd_pr__pfet_01v8_lvt w=25 l=1.5 nf=1 ad=7.25 as=7.25 pd=50.58 ps=50.58 $ matched to A
-XPB4 o1n inn tail tail sky130_fd_pr__pfet_01v8_lvt w=25 l=1.5 nf=1 ad=7.25 as=7.25 pd=50.58 ps=50.58 $ matched to A
-XPA4 o1p inp tail tail sky130_fd_pr__pfet_01v8_lvt w=25 l=1.5 nf=1 ad=7.25 as=7.25 pd=50.58 ps=50.58 $ as A
-XPD2 o1p vdd o1p tail sky130_fd_pr__pfet_01v8_lvt w=25 l=1.5 nf=1 ad=7.25 as=7.25 pd=50.58 ps=50.58 $ row-end dummy
+XPD1 o1p vdd o1p vdd sky130_fd_pr__pfet_01v8_lvt w=25 l=1.5 nf=1 ad=7.25 as=7.25 pd=50.58 ps=50.58 $ row-end dummy
+XPA1 o1p inp tail vdd sky130_fd_pr__pfet_01v8_lvt w=25 l=1.5 nf=1 ad=7.25 as=7.25 pd=50.58 ps=50.58 $ 150 um2 a side for offset, gm/Id near 12
+XPB1 o1n inn tail vdd sky130_fd_pr__pfet_01v8_lvt w=25 l=1.5 nf=1 ad=7.25 as=7.25 pd=50.58 ps=50.58 $ matched to A
+XPB2 o1n inn tail vdd sky130_fd_pr__pfet_01v8_lvt w=25 l=1.5 nf=1 ad=7.25 as=7.25 pd=50.58 ps=50.58 $ matched to A
+XPA2 o1p inp tail vdd sky130_fd_pr__pfet_01v8_lvt w=25 l=1.5 nf=1 ad=7.25 as=7.25 pd=50.58 ps=50.58 $ as A
+XPA3 o1p inp tail vdd sky130_fd_pr__pfet_01v8_lvt w=25 l=1.5 nf=1 ad=7.25 as=7.25 pd=50.58 ps=50.58 $ as A
+XPB3 o1n inn tail vdd sky130_fd_pr__pfet_01v8_lvt w=25 l=1.5 nf=1 ad=7.25 as=7.25 pd=50.58 ps=50.58 $ matched to A
+XPB4 o1n inn tail vdd sky130_fd_pr__pfet_01v8_lvt w=25 l=1.5 nf=1 ad=7.25 as=7.25 pd=50.58 ps=50.58 $ matched to A
+XPA4 o1p inp tail vdd sky130_fd_pr__pfet_01v8_lvt w=25 l=1.5 nf=1 ad=7.25 as=7.25 pd=50.58 ps=50.58 $ as A
+XPD2 o1p vdd o1p vdd sky130_fd_pr__pfet_01v8_lvt w=25 l=1.5 nf=1 ad=7.25 as=7.25 pd=50.58 ps=50.58 $ row-end dummy
 
 * load row, D A B B A A B B A D, all of it on vcmfb, dummies as in the pair row
 * L is 4 rather than 1.5 because the stage-1 gain fell to 33.8 dB at ff_hot with the

@@ -39,7 +39,7 @@ set tail_order [lrepeat $tail_units T]
 set geometry [dict create]
 load ota_core
 
-# pair row at the origin, its ring (n-well on the tail) around it and its gate bars
+# pair row at the origin, its ring (n-well on vdd) around it and its gate bars
 place_row pair $pair $pair_order $pair_nets 0 0 \
     {{o1n -0.4 -0.16} {tail -0.12 0.12} {o1p 0.16 0.4}} {inp inn vdd} {inn inp}
 lassign [dict get $geometry pair strips] pair_x0 pair_x1
@@ -69,8 +69,8 @@ box values 0 0 0 0
 getcell pair_ring child 0 0
 identify pair_ring
 
-# pair source rail onto the ring, which makes the well the tail node
-lassign [rail_of pair tail] x0 y0 x1 y1
+# dummies' gate bar out to both sides of the ring, which puts the well on vdd
+lassign [bar_of pair top vdd] x0 y0 x1 y1
 rect m2 [expr {-$ring_hw - 0.3}] $y0 [expr {$ring_hw + 0.3}] $y1
 foreach rx [list [expr {-$ring_hw}] $ring_hw] {
     via1 [expr {$rx - 0.13}] [expr {$y0 + 0.05}] [expr {$rx + 0.13}] [expr {$y1 - 0.05}]
