@@ -14,16 +14,16 @@ set load_l 2
 set finger_w 16.67
 set finger_l 1.5
 set cap_side 11.5
-set shunt_side 26
+set shunt_side 18.4
 
 # Resistor bars are drawn a little long, so that Magic extracts the schematic's l from each
-# bent bar: 8 x 67.41 gives 536.03, 2 x 23.51 gives 42.99 and 2 x 21.81 gives 39.59.
-# A bar on an odd 0.005 um step extracts about 0.17 um long (2 x 21.815 gives 39.775), so
+# bent bar: 8 x 67.41 gives 536.03, 2 x 12.76 gives 21.49 and 2 x 11.91 gives 19.79.
+# A bar on an odd 0.005 um step extracts about 0.17 um long (2 x 11.915 gives 19.975), so
 # the bars stay on 0.01 um.
 set sense_bar 67.41
 set sense_bends 8
-set diode_bar 23.51
-set mirror_bar 21.81
+set diode_bar 12.76
+set mirror_bar 11.91
 
 # unit order in each row, one list for each diffusion (D is a dummy)
 set pair_islands {{D} {A A B B B B A A A A B B B B A A} {D}}
@@ -459,26 +459,33 @@ foreach strip [dict get $geometry mirror strips] {
 }
 rect m2 $vdd_x [lindex $vdd_bar 0] [expr {$mirror_x1 + 0.5}] [lindex $vdd_bar 1]
 
-# replica pair fingers in their own n-well, tied to rep_tail by tap strips on both sides
+# replica pair fingers, their n-well joined to the vdd well below, a tap strip on each side
 set finger_x $replica_x
 set finger_y [expr {$well_top + 1.8 + $finger_w / 2.0}]
 set finger_top [expr {$finger_y + $finger_w / 2.0}]
 set finger_bottom [expr {$finger_y - $finger_w / 2.0}]
 place_row fingers $replica {{F F}} {F {vcmi rep_gate rep_tail}} $finger_x $finger_y \
     {{rep_tail 0.28 0.32}} {vcmi} {rep_gate} [expr {$finger_top + 1.0}]
+set tie_y [list [expr {$finger_top + 1.3}] [expr {$finger_top + 1.8}]]
 foreach sign {-1 1} {
-    set inner [expr {$finger_x + $sign * [dict get $replica pitch]}]
-    set tap_x [expr {$inner + $sign * 0.795}]
+    set tap_x [expr {$finger_x + $sign * ([dict get $replica pitch] + 0.795)}]
     rect nsd [expr {$tap_x - 0.25}] $finger_bottom [expr {$tap_x + 0.25}] $finger_top
     rect nsc [expr {$tap_x - 0.085}] [expr {$finger_bottom + 0.15}] [expr {$tap_x + 0.085}] [expr {$finger_top - 0.15}]
     rect li [expr {$tap_x - 0.085}] [expr {$finger_bottom + 0.07}] [expr {$tap_x + 0.085}] [expr {$finger_top - 0.07}]
     rect mcon [expr {$tap_x - 0.085}] [expr {$finger_bottom + 0.3}] [expr {$tap_x + 0.085}] [expr {$finger_top - 0.3}]
-    rect m1 [expr {$tap_x - 0.3}] [expr {$finger_bottom + 0.1}] [expr {$tap_x + 0.3}] [expr {$finger_top - 0.1}]
-    rect m1 $inner $finger_bottom $tap_x $finger_top
+    rect m1 [expr {$tap_x - 0.3}] [expr {$finger_bottom + 0.1}] [expr {$tap_x + 0.3}] [lindex $tie_y 1]
+    dict set tie_x $sign $tap_x
 }
-rect nwell [expr {$finger_x - 3.3}] [expr {$finger_bottom - 0.5}] [expr {$finger_x + 3.3}] [expr {$finger_top + 0.5}]
+rect nwell [expr {$finger_x - 3.3}] [expr {$well_top - 0.5}] [expr {$finger_x + 3.3}] [expr {$finger_top + 0.5}]
 via 1 [expr {$finger_x - 0.13}] [expr {$finger_top + 0.4}] [expr {$finger_x + 0.13}] [expr {$finger_top + 1.0}]
 set finger_drain [list [expr {$finger_x - 0.13}] [expr {$finger_top + 0.35}] [expr {$finger_x + 0.13}] [expr {$finger_top + 1.05}]]
+
+# taps joined over the fingers, the left one to the vdd bar
+rect m1 [expr {[dict get $tie_x -1] - 0.3}] [lindex $tie_y 0] [expr {[dict get $tie_x 1] + 0.3}] [lindex $tie_y 1]
+set tap_x [dict get $tie_x -1]
+rect m1 [expr {$tap_x - 0.3}] [lindex $vdd_bar 0] [expr {$tap_x + 0.3}] [expr {$finger_bottom + 0.5}]
+rect m2 $mirror_x1 [lindex $vdd_bar 0] [expr {$tap_x + 0.3}] [lindex $vdd_bar 1]
+via 1 [expr {$tap_x - 0.25}] [expr {[lindex $vdd_bar 0] + 0.05}] [expr {$tap_x + 0.25}] [expr {[lindex $vdd_bar 1] - 0.05}]
 
 # sense strings below the rows, contacts up, with their links in m2 above them
 set string_pitch [expr {$sense_x1 - $sense_x0 + 0.48}]
