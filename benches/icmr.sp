@@ -10,13 +10,13 @@ Ep inp cm dd 0 0.5
 En inn cm dd 0 -0.5
 Vdiff dd 0 {vdiff}
 
-* pfet_01v8_lvt pair: the product's type
+* pfet_01v8_lvt pair: the product's type, bodies on vdd as in the core
 .subckt icmr_plvt vdd inp inn
 Itail_ref tb 0 2u
 XPtb tb tb vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XPt tail tb vdd vdd sky130_fd_pr__pfet_01v8_lvt w=120 l=1 nf=30 ad=17.4 as=18.56 pd=128.7 ps=137.28
-XPa o1p inp tail tail sky130_fd_pr__pfet_01v8_lvt w=100 l=1.5 nf=4 ad=29 as=29 pd=202 ps=202
-XPb o1n inn tail tail sky130_fd_pr__pfet_01v8_lvt w=100 l=1.5 nf=4 ad=29 as=29 pd=202 ps=202
+XPa o1p inp tail vdd sky130_fd_pr__pfet_01v8_lvt w=100 l=1.5 nf=4 ad=29 as=29 pd=202 ps=202
+XPb o1n inn tail vdd sky130_fd_pr__pfet_01v8_lvt w=100 l=1.5 nf=4 ad=29 as=29 pd=202 ps=202
 * o1 level: the gate of the nfet_01v8_lvt second stage at 100 uA
 Iref vdd ref 100u
 XN6 ref ref 0 0 sky130_fd_pr__nfet_01v8_lvt w=160 l=1.5 nf=16 ad=23.2 as=26.1 pd=165 ps=185

@@ -15,11 +15,13 @@ let tail_ua = 1e6 * abs(i(vcore))
 echo "tail_ua = $&tail_ua"
 
 * output CM against vocm at the operating point
-let vocm_err_mv = 1000 * abs((v(outp) + v(outn)) / 2 - v(vocm))
+let vocm_dev_mv = 1000 * ((v(outp) + v(outn)) / 2 - v(vocm))
+let vocm_err_mv = abs(vocm_dev_mv)
 let vocm_within_10mv = 0
 if vocm_err_mv <= 10
   let vocm_within_10mv = 1
 end
+echo "vocm_dev_mv = $&vocm_dev_mv"
 echo "vocm_err_mv = $&vocm_err_mv"
 echo "vocm_within_10mv = $&vocm_within_10mv"
 

@@ -10,16 +10,18 @@ abate-skew flip-around S/H: 0.8 V differential steps of both signs, and half sca
 Xdut vdd 0 ibias vocm vcmi inp inn outp outn ph1 ota
 Xsh vddd 0 vip vin vcmi ph1 ph1b ph1e ph2 ph2b inp inn outp outn sh_network
 
-* inputs: 0.9 V +- half the step, changed in the middle of each hold phase
+* inputs: the input signal's CM +- half the step
+* The signal's CM is tied to vcmi, vocm + dvin - (vcmi - vcmi_typ), so that the range rows'
+* vcmi ends also move the input CM by 50 mV the way that moves the pair's hold-phase CM with them., changed in the middle of each hold phase
 * +0.8, -0.8, then +0.8, -0.8, +0.4 and -0.4 each after a zero sample, so that half and
 * full scale are compared after the same previous sample
-Vip vip_src 0 PWL(0 1.3 404n 1.3 404.5n 0.5 1008n 0.5 1008.5n 0.9 1612n 0.9 1612.5n 1.3 2216n 1.3 2216.5n 0.9 2820n 0.9 2820.5n 0.5 3424n 0.5 3424.5n 0.9 4028n 0.9 4028.5n 1.1 4632n 1.1 4632.5n 0.9 5236n 0.9 5236.5n 0.7)
-Vin vin_src 0 PWL(0 0.5 404n 0.5 404.5n 1.3 1008n 1.3 1008.5n 0.9 1612n 0.9 1612.5n 0.5 2216n 0.5 2216.5n 0.9 2820n 0.9 2820.5n 1.3 3424n 1.3 3424.5n 0.9 4028n 0.9 4028.5n 0.7 4632n 0.7 4632.5n 0.9 5236n 0.9 5236.5n 1.1)
+Vip vip_src 0 PWL(0 {vocm+dvin-vcmi+vcmi_typ+0.4} 404n {vocm+dvin-vcmi+vcmi_typ+0.4} 404.5n {vocm+dvin-vcmi+vcmi_typ-0.4} 1008n {vocm+dvin-vcmi+vcmi_typ-0.4} 1008.5n {vocm+dvin-vcmi+vcmi_typ} 1612n {vocm+dvin-vcmi+vcmi_typ} 1612.5n {vocm+dvin-vcmi+vcmi_typ+0.4} 2216n {vocm+dvin-vcmi+vcmi_typ+0.4} 2216.5n {vocm+dvin-vcmi+vcmi_typ} 2820n {vocm+dvin-vcmi+vcmi_typ} 2820.5n {vocm+dvin-vcmi+vcmi_typ-0.4} 3424n {vocm+dvin-vcmi+vcmi_typ-0.4} 3424.5n {vocm+dvin-vcmi+vcmi_typ} 4028n {vocm+dvin-vcmi+vcmi_typ} 4028.5n {vocm+dvin-vcmi+vcmi_typ+0.2} 4632n {vocm+dvin-vcmi+vcmi_typ+0.2} 4632.5n {vocm+dvin-vcmi+vcmi_typ} 5236n {vocm+dvin-vcmi+vcmi_typ} 5236.5n {vocm+dvin-vcmi+vcmi_typ-0.2})
+Vin vin_src 0 PWL(0 {vocm+dvin-vcmi+vcmi_typ-0.4} 404n {vocm+dvin-vcmi+vcmi_typ-0.4} 404.5n {vocm+dvin-vcmi+vcmi_typ+0.4} 1008n {vocm+dvin-vcmi+vcmi_typ+0.4} 1008.5n {vocm+dvin-vcmi+vcmi_typ} 1612n {vocm+dvin-vcmi+vcmi_typ} 1612.5n {vocm+dvin-vcmi+vcmi_typ-0.4} 2216n {vocm+dvin-vcmi+vcmi_typ-0.4} 2216.5n {vocm+dvin-vcmi+vcmi_typ} 2820n {vocm+dvin-vcmi+vcmi_typ} 2820.5n {vocm+dvin-vcmi+vcmi_typ+0.4} 3424n {vocm+dvin-vcmi+vcmi_typ+0.4} 3424.5n {vocm+dvin-vcmi+vcmi_typ} 4028n {vocm+dvin-vcmi+vcmi_typ} 4028.5n {vocm+dvin-vcmi+vcmi_typ-0.2} 4632n {vocm+dvin-vcmi+vcmi_typ-0.2} 4632.5n {vocm+dvin-vcmi+vcmi_typ} 5236n {vocm+dvin-vcmi+vcmi_typ} 5236.5n {vocm+dvin-vcmi+vcmi_typ+0.2})
 Rip vip_src vip 100
 Rin vin_src vin 100
 
 .control
-save outp outn ph2 ph1e inp inn xdut.o1p xdut.o1n
+save outp outn ph2 ph1e inp inn vip vin vocm xdut.o1p xdut.o1n
 tran 0.1n 6050n 0 0.2n
 let vd = v(outp) - v(outn)
 let top_low = vecmin(v(inp))
@@ -34,6 +36,26 @@ let top_min_mv = top_low * 1000
 let top_max_mv = top_high * 1000
 echo "top_min_mv = $&top_min_mv"
 echo "top_max_mv = $&top_max_mv"
+
+* khold: the top plates' CM in hold against the bottom plates' CM shift from the sampled
+* input CM to vocm, taken at the extreme of the run's holds after the first, on the side to
+* which the shift moves it. Printed where the two CMs differ by 20 mV or more.
+let top_cm = (v(inp) + v(inn)) / 2
+let sampled_cm = (v(vip) + v(vin)) / 2
+meas tran top_reset find top_cm at=198n
+meas tran in_sampled find sampled_cm at=198n
+meas tran vocm_level find v(vocm) at=198n
+meas tran top_cm_high max top_cm from=806n to=6050n
+meas tran top_cm_low min top_cm from=806n to=6050n
+let plate_shift = vocm_level - in_sampled
+if plate_shift >= 0.02
+  let khold = (top_cm_high - top_reset) / plate_shift
+  echo "khold = $&khold"
+end
+if plate_shift <= -0.02
+  let khold = (top_cm_low - top_reset) / plate_shift
+  echo "khold = $&khold"
+end
 
 let vo1 = v(xdut.o1p) - v(xdut.o1n)
 

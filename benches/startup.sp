@@ -2,19 +2,20 @@ abate-skew power-up in hold with the clocks running and zero input
 .include cells/ota.spice
 .include benches/lib/sh_switches.spice
 .include benches/lib/sh_network.spice
-.param vcmi=0.6 vocm=0.9
+.param vcmi_typ=0.52 vcmi=0.52 vocm=0.9 dvin=0 ib=10u
 
 * supply, bias current and references ramp together in 1 us from zero, capacitors discharged
 Vdd vdd 0 PWL(0 0 1u {vdd})
 Vddd vddd 0 PWL(0 0 1u {vdd})
-Ib vdd ibias PWL(0 0 1u 10u)
+Ib vdd ibias PWL(0 0 1u {ib})
 Rib ibias 0 10meg
 Cib ibias 0 0.1p
 Vocm vocm_src 0 PWL(0 0 1u {vocm})
 Rvocm vocm_src vocm 1k
 Vcmi vcmi_src 0 PWL(0 0 1u {vcmi})
 Rvcmi vcmi_src vcmi 100
-Vin vin_src 0 PWL(0 0 1u {vocm})
+* the input's CM tied to vcmi as in sh
+Vin vin_src 0 PWL(0 0 1u {vocm + dvin - vcmi + vcmi_typ})
 Rin vin_src vin 100
 
 * the o1 equaliser opens with phi1, after phi1e

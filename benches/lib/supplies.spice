@@ -1,11 +1,15 @@
 * bench supplies, bias current and reference levels (static)
-.param vcmi=0.6 vocm=0.9
+* The input signal's common mode is vocm + dvin. In hold the pair's CM reaches vcmi - khold dvin,
+* with khold from sh at its worst over the corners: 1.05 where dvin < 0 lifts the pair, 1.35
+* where dvin > 0 drops it (the latter adds the CM dip of a full-scale step).
+* The range rows move vcmi, vocm, dvin and ib.
+.param vcmi_typ=0.52 vcmi=0.52 vocm=0.9 dvin=0 ib=10u khold_up=1.05 khold_down=1.35
 
 Vdd vdd 0 {vdd}
 Vddd vddd 0 {vdd}
 
-* 10 uA bias current: a current DAC output, about 10 Mohm and 0.1 pF
-Ib vdd ibias 10u
+* bias current: a current DAC output, about 10 Mohm and 0.1 pF
+Ib vdd ibias {ib}
 Rib ibias 0 10meg
 Cib ibias 0 0.1p
 
