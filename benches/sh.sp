@@ -38,15 +38,30 @@ echo "top_min_mv = $&top_min_mv"
 echo "top_max_mv = $&top_max_mv"
 
 * khold: the top plates' CM in hold against the bottom plates' CM shift from the sampled
-* input CM to vocm, taken at the extreme of the run's holds after the first, on the side to
-* which the shift moves it. Printed where the two CMs differ by 20 mV or more.
+* input CM to vocm, at its extreme over the holds after the first, on the side to which the
+* shift moves it. Each window starts 10 ns into the hold, after the switches' own kick.
+* Printed where the two CMs differ by 20 mV or more.
 let top_cm = (v(inp) + v(inn)) / 2
 let sampled_cm = (v(vip) + v(vin)) / 2
 meas tran top_reset find top_cm at=198n
 meas tran in_sampled find sampled_cm at=198n
 meas tran vocm_level find v(vocm) at=198n
-meas tran top_cm_high max top_cm from=806n to=6050n
-meas tran top_cm_low min top_cm from=806n to=6050n
+let top_cm_high = top_reset
+let top_cm_low = top_reset
+let hold = 1
+while hold <= 9
+  let window_start = 212e-9 + 604e-9 * hold
+  let window_end = 600e-9 + 604e-9 * hold
+  meas tran hold_high max top_cm from=$&window_start to=$&window_end
+  meas tran hold_low min top_cm from=$&window_start to=$&window_end
+  if hold_high > top_cm_high
+    let top_cm_high = hold_high
+  end
+  if hold_low < top_cm_low
+    let top_cm_low = hold_low
+  end
+  let hold = hold + 1
+end
 let plate_shift = vocm_level - in_sampled
 if plate_shift >= 0.02
   let khold = (top_cm_high - top_reset) / plate_shift
