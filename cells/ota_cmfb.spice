@@ -106,21 +106,22 @@ XDR2 diode_ref diode_ref s_xdr2 vdd sky130_fd_pr__pfet_01v8_lvt w=3 l=2 nf=1 ad=
 XRDR2 vdd s_xdr2 vss sky130_fd_pr__res_high_po_0p35 l=21.5
 
 * mirror, six units against the reference side's two, degenerated alike
-* Its source resistors are 7.9 % shorter than the diodes'. This makes up for the error
+* Its source resistors are 7.1 % shorter than the diodes'. This makes up for the error
 * pair's drains sitting 0.2 V apart and for the loads' lower Vds against the vcmfb diode,
-* and centres the output CM within 1.7 mV of vocm at the five corners (ol).
+* and centres the output CM over the operating ranges at ss_cold, where it spreads most
+* (-3.8 to +3.9 mV in ol and startup). 19.8 um left startup 4.3 mV high there.
 XMM1 vcmfb diode_ref s_xmm1 vdd sky130_fd_pr__pfet_01v8_lvt w=3 l=2 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
-XRMM1 vdd s_xmm1 vss sky130_fd_pr__res_high_po_0p35 l=19.8
+XRMM1 vdd s_xmm1 vss sky130_fd_pr__res_high_po_0p35 l=19.97
 XMM2 vcmfb diode_ref s_xmm2 vdd sky130_fd_pr__pfet_01v8_lvt w=3 l=2 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
-XRMM2 vdd s_xmm2 vss sky130_fd_pr__res_high_po_0p35 l=19.8
+XRMM2 vdd s_xmm2 vss sky130_fd_pr__res_high_po_0p35 l=19.97
 XMM3 vcmfb diode_ref s_xmm3 vdd sky130_fd_pr__pfet_01v8_lvt w=3 l=2 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
-XRMM3 vdd s_xmm3 vss sky130_fd_pr__res_high_po_0p35 l=19.8
+XRMM3 vdd s_xmm3 vss sky130_fd_pr__res_high_po_0p35 l=19.97
 XMM4 vcmfb diode_ref s_xmm4 vdd sky130_fd_pr__pfet_01v8_lvt w=3 l=2 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
-XRMM4 vdd s_xmm4 vss sky130_fd_pr__res_high_po_0p35 l=19.8
+XRMM4 vdd s_xmm4 vss sky130_fd_pr__res_high_po_0p35 l=19.97
 XMM5 vcmfb diode_ref s_xmm5 vdd sky130_fd_pr__pfet_01v8_lvt w=3 l=2 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
-XRMM5 vdd s_xmm5 vss sky130_fd_pr__res_high_po_0p35 l=19.8
+XRMM5 vdd s_xmm5 vss sky130_fd_pr__res_high_po_0p35 l=19.97
 XMM6 vcmfb diode_ref s_xmm6 vdd sky130_fd_pr__pfet_01v8_lvt w=3 l=2 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
-XRMM6 vdd s_xmm6 vss sky130_fd_pr__res_high_po_0p35 l=19.8
+XRMM6 vdd s_xmm6 vss sky130_fd_pr__res_high_po_0p35 l=19.97
 
 * vcmfb diode, four load fingers at 30 uA
 * Twice the fingers and current of a 2:8 diode-to-load ratio, for the same CM loop gain,

@@ -17,13 +17,13 @@ set cap_side 11.5
 set shunt_side 18.4
 
 # Resistor bars are drawn a little long, so that Magic extracts the schematic's l from each
-# bent bar: 8 x 67.41 gives 536.03, 2 x 12.76 gives 21.49 and 2 x 11.91 gives 19.79.
+# bent bar: 8 x 67.41 gives 536.03, 2 x 12.76 gives 21.49 and 2 x 12.00 gives 19.97.
 # A bar on an odd 0.005 um step extracts about 0.17 um long (2 x 11.915 gives 19.975), so
 # the bars stay on 0.01 um.
 set sense_bar 67.41
 set sense_bends 8
 set diode_bar 12.76
-set mirror_bar 11.91
+set mirror_bar 12.00
 
 # unit order in each row, one list for each diffusion (D is a dummy)
 set pair_islands {{D} {A A B B B B A A A A B B B B A A} {D}}
