@@ -7,13 +7,16 @@ first reading, rows 10 to 12 from a second one, and row 13 was found while the f
 simulated. Rows 14 to 22 come from the review of the built first cut (its netlists, the whole
 run's waveforms, runs at the crossings and 40 mismatch samples of ``startup``) and of the plan
 for the drawn core. Rows 23 to 30 come from the review of the drawn core and of the plans for
-the other blocks and the chopped mode. Each row is kept as the failing case, the fix, and the
-run or test that covers it. "Whole run" means ``signoff run signoff/ota.toml``, which runs
-every bench at all five corners. Rows 1 to 13 were first covered on the schematic. The
+the other blocks and the chopped mode, and rows 31 to 41 from the review of all four drawn
+blocks and of the plan for operating ranges. Each row is kept as the failing case, the fix,
+and the run or test that covers it. "Whole run" means ``signoff run signoff/ota.toml``, which
+runs every bench at all five corners. Rows 1 to 13 were first covered on the schematic. The
 figures of rows 1 to 22 are from the whole run in which they were closed, with the drawn core
 extracted and the other blocks from their schematics. Those of rows 23 to 30 are from the
-whole run with all four blocks extracted, whose figures for every row are in the README.
-Where a later row changed a fix, the earlier row says so.
+whole run with all four blocks extracted as they were then, and those of rows 31 to 41 from
+the whole runs of ``signoff/ota.toml`` and ``signoff/ota_skew.toml`` with the blocks as they
+are now, whose figures for every row are in the README. Where a later row changed a fix, the
+earlier row says so.
 
 .. list-table::
    :header-rows: 1
@@ -37,8 +40,9 @@ Where a later row changed a fix, the earlier row says so.
      - \|Vtp\| of the regular pfet is 1.16 V at ss_cold, which closes an nfet pair's window and
        leaves the CMFB no working point.
      - serious
-     - A pfet_01v8_lvt pair with ``vcmi`` = 0.6 V; pfet_01v8_lvt diodes in the error amplifier,
-       whose reference side is mirrored into the NMOS diode that sets vcmfb.
+     - A pfet_01v8_lvt pair with ``vcmi`` = 0.6 V (0.52 V since row 31); pfet_01v8_lvt diodes
+       in the error amplifier, whose reference side is mirrored into the NMOS diode that sets
+       vcmfb.
      - ``icmr`` (three pair types at every corner, row ``input_window``) and ``make icmr``;
        ``ol`` prints the saturation margins of pair, tail, loads, second stage and error pair.
    * - 3
@@ -110,7 +114,7 @@ Where a later row changed a fix, the earlier row says so.
      - With ``vcmi`` near ground the top plates swing about 0.27 V below ground in hold, and the
        off nfet switch to ``vcmi`` drains signal charge, an error that grows with amplitude.
      - serious
-     - The lvt pair with ``vcmi`` = 0.6 V.
+     - The lvt pair with ``vcmi`` = 0.6 V (0.52 V since row 31).
      - ``sh`` at every corner: row ``top_plate_floor`` (at least 50 mV; 226 mV at ss_cold) and
        row ``linearity`` (half against full scale after the same previous sample, at most
        0.05 %; 0.0042 % worst).
@@ -233,7 +237,8 @@ Where a later row changed a fix, the earlier row says so.
      - moderate
      - A 1.35 pF MIM from the sense node to vss makes the sense network a lag, so the error pair
        needs no degeneration and the CM loop's DC gain doubles at the same crossover. The
-       mirror's source resistors are trimmed to centre the output CM.
+       mirror's source resistors are trimmed to centre the output CM. Row 31 halved the load
+       to 0.68 pF and retrimmed the mirror.
      - Row ``startup_mismatch`` (at least 39 of the first 40 ``startup`` samples at ss_cold
        within 10 mV): 40 of 40, 7.01 mV worst. Row ``vocm_mismatch``: 40 of 40 from ``ol``.
    * - 25
@@ -285,3 +290,103 @@ Where a later row changed a fix, the earlier row says so.
        loop lies wholly in ``ota_bias``. The block itself takes the loop-break pin
        ``vbp_units``, so that the bench instantiates the drawn cell.
      - ``signoff run signoff/ota_bias.toml`` (103.5 deg worst at ff_hot, extracted).
+   * - 31
+     - The CM loop breaks when a reference or the bias moves, at sf, 1.62 V, -40 C: ibias 12 uA
+       gives pm_cm 26 deg and the output CM 11 mV off, ``vcmi`` + 100 mV 18 deg, ``vcmi`` + 150
+       mV -59 deg (the S/H settles in 398 ns with 0.97 % error). The tail has 204 mV of Vsd and
+       the CMFB's currents follow the starving replica.
+     - serious
+     - Datasheet ranges for ``vcmi`` (0.52 V +- 50 mV), ``vocm`` (0.9 V +- 50 mV), the input
+       signal's CM (within 50 mV of ``vocm``) and ibias (10 uA +- 20 %). The CMFB's reference
+       side gets half its degeneration back as Vds, the pair's bodies move to vdd, the sense
+       lag is halved and ``vcmi`` moves to 0.52 V (design notes, operating ranges).
+     - Range rows in ``signoff/ota.toml`` and ``signoff/ota_skew.toml``: ``pm_cm_range`` 55.9
+       deg at its worst at the five corners (ff_hot), 63.1 deg at sf_cold and 60.1 deg at
+       fs_hot_lowv, all four blocks extracted; ``tail_headroom_range``.
+   * - 32
+     - Low ``vcmi`` is bounded by gain at fs, 1.62 V, 85 C: ``vcmi`` 0.45 V gives 64.2 dB at
+       ibias 8 uA and 63.0 dB at 12 uA, because the pair's drains sit near o1.
+     - moderate
+     - The pair's bodies on vdd raise its Vsg where the tail has Vsd to spare, which keeps the
+       pair saturated at a low CM. Gain is judged at the pair's lowest hold-phase CM.
+     - ``gain_range`` in both configurations: 71.2 dB at its worst at the five corners (ss_hot)
+       and 68.9 dB at fs_hot_lowv, with the pair at 0.4025 V.
+   * - 33
+     - CI stops on a distribution Python: ``python3`` is externally managed (PEP 668), so ``pip
+       install`` is refused and ``.ci/run`` fails at once.
+     - moderate
+     - ``tools/install_deps.sh`` makes a virtual environment under ``build/venv`` (installing
+       the distribution's venv package with apt where it is missing), and the Makefile puts it
+       first on PATH for the tests and signoff's post and command steps.
+     - ``.ci/run`` from a clean clone with an empty HOME and PATH
+       ``/usr/local/bin:/usr/bin:/bin``.
+   * - 34
+     - Range rows at the five locked corners miss the worst case: sf and fs move
+       pfet_01v8_lvt's threshold by about 0.15 V against 0.09 V for ss and ff, so ss_cold at
+       ``vcmi`` + 150 mV (26 deg) is milder than sf_cold at + 100 mV (18 deg), and the lowest
+       gain is at fs_hot_lowv.
+     - serious
+     - A configuration of the project's own, ``signoff/ota_skew.toml``, with corners sf_cold
+       and fs_hot_lowv and the same range rows and drawn blocks.
+     - ``signoff run signoff/ota_skew.toml`` in CI: SIGNOFF OPEN, every row met but the two
+       output CM rows at sf_cold (row 36).
+   * - 35
+     - In hold the pair's CM is not ``vcmi``: the top plates hold about vcmi + k (vocm -
+       vin_cm), so ``vocm`` + 50 mV with the input CM 50 mV low and ``vcmi`` + 50 mV puts the
+       pair about 95 mV high, while ``lb_cm`` and ``ol`` pinned the inputs at ``vcmi``.
+     - serious
+     - ``sh`` prints khold, measured on the top plates inside the holds; ``ol`` and ``lb_cm``
+       hold the pair at vcmi - khold dvin with khold 1.05 upwards and 1.35 downwards, which
+       covers every khold that ``sh`` read (0.92 to 1.02 upwards and 1.17 to 1.29 downwards at
+       the seven corners).
+     - Range rows on ``ol``, ``lb_cm`` and ``sh``.
+   * - 36
+     - Range ends and mismatch share one 10 mV output-CM budget: ``vocm`` + 50 mV at sf_cold
+       gave 8.5 mV systematic, and with 3.4 to 3.6 mV rms of mismatch about a third of parts
+       leave 10 mV.
+     - serious
+     - Output CM within 4 mV at every range end on nominal devices, from ``ol`` and
+       ``startup``.
+     - ``vocm_range`` and ``vocm_range_startup``: met at the five corners (3.84 and 3.91 mV at
+       ss_cold) after the mirror was trimmed to 7.1 %, and missed at sf_cold (6.28 and 6.01
+       mV). Three attempts are recorded in the design notes, and the two rows at sf_cold stand
+       in ``signoff/pending``.
+   * - 37
+     - A share of the CMFB's bias from vbp would trade margin for CM error: a share f that does
+       not follow a tail short by delta moves the output CM by about f delta 100 mV.
+     - moderate
+     - Not taken: every CMFB current still follows the replica. The tail is kept out of the
+       short instead (rows 31 and 39), and the vcmfb pole and the crossover stay up with it.
+     - ``vocm_range``, ``pm_cm_range``.
+   * - 38
+     - The planned input chopper is sized at ``vcmi``, but passes the top plates' excursion
+       (about 0.9 to 1.07 V in hold).
+     - serious
+     - Belongs to the chopped mode, which is not built yet. ``sh`` prints top_min_mv and
+       top_max_mv at the range ends for its sizing.
+     - ``sh`` range runs (top plates between 108 and 1048 mV over the range ends at the seven
+       corners).
+   * - 39
+     - pm_cm at least 55 deg at the nominal guards nothing: sf_cold had 61 deg at nominal and
+       26 deg at ibias + 20 %.
+     - minor
+     - A headroom row on the tail's Vsd at every range end, with its limit set 15 mV above the
+       CM loop's cliff (pm_cm reaches 50 deg near 85 mV at sf_cold with ibias + 20 %).
+     - ``tail_headroom_range`` on ``ol``, at least 100 mV: 143.5 mV at its worst (sf_cold),
+       182.9 mV at the five corners.
+   * - 40
+     - The range rows left out linearity: at ``vocm`` + 50 mV the + 0.4 V peak at 1.35 V leaves
+       270 mV for stage 2's source units at 1.62 V.
+     - minor
+     - ``main``, ``linearity``, ``memory`` and ``top_plate_floor`` judged over the same ``sh``
+       runs as ``settle_range``.
+     - ``settle_range``, ``main_range``, ``linearity_range``, ``memory_range``,
+       ``top_plate_floor_range``: 171 ns (ss_hot), 0.087 % (fs_hot_lowv), 0.018 %
+       (fs_hot_lowv), 1.8e-3 % (ss_cold) and 108 mV (ss_hot) at their worst of the seven
+       corners.
+   * - 41
+     - The third review's resistor-flavour figure was wrong: each ``res_high_po_0pNN`` wraps
+       the generic model with its w, so the two read alike (534 kohm at tt).
+     - minor
+     - The kit notes are corrected. The flavour is still written as drawn.
+     - None needed.
