@@ -41,19 +41,32 @@ echo "top_max_mv = $&top_max_mv"
 
 * khold: the top plates' CM in hold against the bottom plates' CM shift from the sampled
 * input CM to vocm, at its extreme over the holds after the first, on the side to which the
-* shift moves it. Each window starts 10 ns into the hold, after the switches' own kick.
+* shift moves it. Each window runs from 10 ns after phi2 rises, past the switches' own kick,
+* to 2 ns before it falls.
 * Printed where the two CMs differ by 20 mV or more.
 let top_cm = (v(inp) + v(inn)) / 2
 let sampled_cm = (v(vip) + v(vin)) / 2
-meas tran top_reset find top_cm at=198n
-meas tran in_sampled find sampled_cm at=198n
-meas tran vocm_level find v(vocm) at=198n
+let ph1e_half = vecmax(v(ph1e)) / 2
+meas tran first_opening when v(ph1e)=$&ph1e_half fall=1
+let first_reset_end = first_opening - 1e-9
+meas tran top_reset find top_cm at=$&first_reset_end
+meas tran in_sampled find sampled_cm at=$&first_reset_end
+meas tran vocm_level find v(vocm) at=$&first_reset_end
 let top_cm_high = top_reset
 let top_cm_low = top_reset
-let hold = 1
-while hold <= 9
-  let window_start = 212e-9 + 604e-9 * hold
-  let window_end = 600e-9 + 604e-9 * hold
+let ph2_half = vecmax(v(ph2)) / 2
+let started_before = 0
+let hold = 2
+while hold <= 10
+  meas tran hold_starts when v(ph2)=$&ph2_half rise=$&hold
+  meas tran hold_ends when v(ph2)=$&ph2_half fall=$&hold
+  if hold_starts <= started_before
+    echo "sh: phi2 rise $&hold not found"
+    let khold = phi2_rise_missing
+  end
+  let started_before = hold_starts
+  let window_start = hold_starts + 10e-9
+  let window_end = hold_ends - 2e-9
   meas tran hold_high max top_cm from=$&window_start to=$&window_end
   meas tran hold_low min top_cm from=$&window_start to=$&window_end
   if hold_high > top_cm_high

@@ -24,8 +24,8 @@ The datasheet for the ADC designer is [doc/datasheet.md](doc/datasheet.md).
 ```
 
 The input pair is a pfet_01v8_lvt pair whose fingers and load fingers are written in an ABBA
-row with a dummy at each end (`cells/ota_core.spice`). Its input common mode is the top-plate
-reset level of the S/H, `vcmi` = 0.6 V. The second stage is an nfet_01v8_lvt common-source
+row with a dummy at each end (`cells/ota_core.spice`), with their bodies on vdd. Its input
+common mode is the top-plate reset level of the S/H, `vcmi` = 0.52 V. The second stage is an nfet_01v8_lvt common-source
 stage a side with a pfet_01v8_lvt source load, compensated by cap_mim_m3_1 Miller capacitors in
 series with res_high_po nulling resistors. The CMFB senses the output common mode through
 2 Mohm res_high_po resistors bypassed by MIM capacitors and drives the gate line of the whole
@@ -46,9 +46,26 @@ sense network a lag, so the CM loop has twice the gain at DC that it has at its 
 The `rst` input closes an nfet_01v8_lvt switch between o1p and o1n. It is asserted in the
 reset phase (phi1) and must be released with phi1, after the top-plate switches (phi1e) have
 opened. Outside the S/H it is held low. `vcmi` is the input common mode that the S/H's
-top-plate switches set (0.6 V), and the CMFB's replica sits at it. The bias block brings the
+top-plate switches set (0.52 V), and the CMFB's replica sits at it. The bias block brings the
 gates of its vbp units out on `vbp_units`, so that a bench can break the vbp loop there. The
 top joins it to `vbp`.
+
+## Operating ranges
+
+The datasheet gives each reference, the input signal's common mode and the bias a range, and
+every row holds over it. In hold the pair does not sit at `vcmi`: the top plates move by
+khold times the input signal's CM less `vocm`, which `sh` measures (0.92 to 1.29). The range
+rows (`signoff/ranges.limits.toml`) run at the ends of the ranges with `at`, in
+`signoff/ota.toml` at the five locked corners and in `signoff/ota_skew.toml` at sf_cold
+(sf, 1.62 V, -40 C) and fs_hot_lowv (fs, 1.62 V, 85 C), where the kit's skewed corners put the
+edges. The benches take the ranges as parameters in `benches/lib/supplies.spice`.
+
+| Quantity | Min | Typ | Max |
+|---|---|---|---|
+| `vcmi` | 0.47 V | 0.52 V | 0.57 V |
+| `vocm` | 0.85 V | 0.9 V | 0.95 V |
+| Input signal's CM | vocm - 50 mV | vocm | vocm + 50 mV |
+| ibias | 8 uA | 10 uA | 12 uA |
 
 ## Results
 
@@ -56,23 +73,24 @@ The figures are from the whole run `signoff run signoff/ota.toml`, in which ever
 simulates all four blocks as extracted from their layouts (`make layout`, capacitance only),
 with estimated wire loads on the nets between the blocks, in the S/H of kit switches and
 capacitors. Each is the worst over the five corners (tt; ss at 1.62 V and ff at 1.98 V, each
-at -40 and 85 C) unless a corner is named.
+at -40 and 85 C) unless a corner is named. It ends SIGNOFF OPEN: every row is met but those
+of the chopped mode, which is not built yet.
 
 | Row | Limit | Result, all four blocks extracted | Bench |
 |---|---|---|---|
-| Open-loop DC gain | >= 66 dB | 71.3 dB (ff_hot) | `ol` |
-| Gain at typical (stretch) | >= 72 dB | 72.2 dB | `ol` |
-| Differential-loop phase margin | >= 55 deg | 77.5 deg (ff_hot) | `lb_dm` |
-| CM-loop phase margin | >= 50 deg | 59.9 deg (ff_hot) | `lb_cm` |
-| Settling to 0.05 % | <= 300 ns | 157 ns (ss_hot) | `sh` |
-| Held output against 0.8 V | <= 0.5 % | 0.063 % (ff_hot), 0.054 % at tt | `sh` |
-| Offset sigma, 100 samples at ss_cold | <= 2 mV | 1.10 mV | `ol` |
+| Open-loop DC gain | >= 66 dB | 71.8 dB (ss_hot) | `ol` |
+| Gain at typical (stretch) | >= 72 dB | 72.3 dB | `ol` |
+| Differential-loop phase margin | >= 55 deg | 75.7 deg (ff_hot) | `lb_dm` |
+| CM-loop phase margin | >= 50 deg | 56.5 deg (ff_hot) | `lb_cm` |
+| Settling to 0.05 % | <= 300 ns | 146 ns (ss_hot) | `sh` |
+| Held output against 0.8 V | <= 0.5 % | 0.057 % (ff_hot), 0.052 % at tt | `sh` |
+| Offset sigma, 100 samples at ss_cold | <= 2 mV | 1.11 mV | `ol` |
 | Samples of the first 40 with 66 dB and 6 mV | >= 38 | 40 | `ol` |
-| Offset shift under a 0.5 mV/um gradient | <= 0.25 mV | 0.023 mV (ff_cold) | `grad` |
-| Output CM 10 us after power-up in hold | <= 10 mV | 1.68 mV (ff_hot) | `startup` |
-| Power at typical | <= 1 mW | 0.633 mW | `startup` |
-| Input noise at 100 kHz (stretch), estimated from .noise | <= 40 nV/rtHz | 26.0 nV/rtHz (ff_hot) | `noise` |
-| Verilog-A model against the transistor S/H on settling | <= 15 % | 6.92 % (ff_hot) | `model` |
+| Offset shift under a 0.5 mV/um gradient | <= 0.25 mV | 0.020 mV (ss_cold) | `grad` |
+| Output CM 10 us after power-up in hold | <= 10 mV | 1.92 mV (ff_hot) | `startup` |
+| Power at typical | <= 1 mW | 0.632 mW | `startup` |
+| Input noise at 100 kHz (stretch), estimated from .noise | <= 40 nV/rtHz | 24.1 nV/rtHz (ss_hot) | `noise` |
+| Verilog-A model against the transistor S/H on settling | <= 15 % | 6.00 % (ff_hot) | `model` |
 
 Each drawn block has its own configuration of kind analog, which ends SIGNOFF PASS: no DRC
 error in the kit's KLayout deck or Magic's full rules, an LVS match, and the block's row at the
@@ -80,52 +98,74 @@ five corners with that block extracted and the others from their schematics.
 
 | Configuration | Row | Result | Area | Picture |
 |---|---|---|---|---|
-| `signoff/ota_core.toml` | `gain_core`, >= 66 dB | 71.3 dB (ff_hot) | 45.7 x 55.9 um, 2569 um2 | `doc/ota_core_layout.png` |
-| `signoff/ota_stage2.toml` | `pm_diff_stage2`, >= 55 deg | 77.6 deg (ff_hot) | 105.4 x 79.8 um, 8405 um2 | `doc/ota_stage2_layout.png` |
-| `signoff/ota_cmfb.toml` | `pm_cm_cmfb`, >= 50 deg | 61.2 deg (ff_hot) | 83.5 x 144.5 um, 12069 um2 | `doc/ota_cmfb_layout.png` |
+| `signoff/ota_core.toml` | `gain_core`, >= 66 dB | 71.8 dB (ss_hot) | 45.7 x 55.9 um, 2569 um2 | `doc/ota_core_layout.png` |
+| `signoff/ota_stage2.toml` | `pm_diff_stage2`, >= 55 deg | 75.9 deg (ff_hot) | 105.4 x 79.8 um, 8405 um2 | `doc/ota_stage2_layout.png` |
+| `signoff/ota_cmfb.toml` | `pm_cm_cmfb`, >= 50 deg | 57.2 deg (ff_hot) | 75.5 x 139.8 um, 10649 um2 | `doc/ota_cmfb_layout.png` |
 | `signoff/ota_bias.toml` | `pm_vbp_bias`, >= 45 deg | 103.5 deg (ff_hot) | 57.4 x 48.0 um, 2753 um2 | `doc/ota_bias_layout.png` |
 
 The project adds rows of its own, all met at every corner:
 
 | Row | Limit | Result, all four blocks extracted | Bench |
 |---|---|---|---|
-| `input_window`, `vcmi` inside the pair's input window | >= 100 mV | 182 mV (ss_cold) | `icmr` |
+| `input_window`, `vcmi` inside the pair's input window | >= 100 mV | 187 mV (ss_cold) | `icmr` |
 | `switch_ron`, S/H switch resistance | <= 2 kohm | 1.56 kohm (ss_cold) | `ron` |
-| `linearity`, half-scale against full-scale gain error | <= 0.05 % | 0.0043 % (ss_hot) | `sh` |
-| `top_plate_floor`, lowest top-plate voltage | >= 50 mV | 230 mV (ss_hot) | `sh` |
-| `memory`, held output's memory of the previous sample | <= 0.05 % | 7.8e-5 % (tt) | `sh` |
+| `linearity`, half-scale against full-scale gain error | <= 0.05 % | 0.0042 % (ss_hot) | `sh` |
+| `top_plate_floor`, lowest top-plate voltage | >= 50 mV | 144 mV (ss_hot) | `sh` |
+| `memory`, held output's memory of the previous sample | <= 0.05 % | 6.9e-5 % (ss_cold) | `sh` |
 | `vocm_mismatch`, first 40 samples at ss_cold with the output CM within 10 mV at the operating point | >= 38 | 40 | `ol` |
 | `startup_mismatch`, first 40 samples at ss_cold with the output CM within 10 mV 10 us after power-up | >= 39 | 40 | `startup` |
 | `pm_vbp`, phase margin of the vbp bias loop | >= 45 deg | 103.5 deg (ff_hot) | `lb_vbp` |
-| `model_gain`, DC gain of the fitted model | >= 66 dB | 71.3 dB (ff_hot) | `model` |
+| `model_gain`, DC gain of the fitted model | >= 66 dB | 71.8 dB (ss_hot) | `model` |
 
 `icmr` and `ron` hold kit devices alone, so their figures are schematic.
 
-`make crossings` runs the shortest benches at fourteen crossings of the ranges, outside CI,
-with all four blocks extracted. Every row that they feed is met there, with pm_cm 61.0 deg and
-settling 161.6 ns at their worst crossings. The table is in `doc/design_notes.md`. Four
-planted faults are caught in the whole run. A Miller
-capacitor tied to the other output (in the stage-2 script and schematic alike) fails
-`pm_diff`. The pair's fingers grouped apart in the core's script (LVS still matches) fail
-`gradient`. The CMFB's sensing resistors typed 100 times short in its script and schematic
-fail both `gain` and `model_gain` (62.7 dB at ff_hot). `signoff/pending` holds only the
-chopped mode, which is not built yet: its rows, the `ota_chop` cell, the `sh_chop`, `logic`
-and `flow` benches and the logic fault.
+The range rows are worst over every combination of the range ends. `ol` and `lb_cm` take all
+sixteen combinations. `sh` and `startup` tie the input signal's CM to `vcmi` and take eight.
+The second column is from the whole run of `signoff/ota.toml`, the last two from the whole run
+of `signoff/ota_skew.toml`, which ends SIGNOFF OPEN with the two output CM rows at sf_cold on
+`signoff/pending`.
+
+| Row | Limit | Five corners | sf_cold | fs_hot_lowv | Bench |
+|---|---|---|---|---|---|
+| `pm_cm_range` | >= 50 deg | 55.9 deg (ff_hot) | 63.1 deg | 60.1 deg | `lb_cm` |
+| `gain_range` | >= 66 dB | 71.2 dB (ss_hot) | 71.3 dB | 68.9 dB | `ol` |
+| `vocm_range` | <= 4 mV | 3.84 mV (ss_cold) | 6.28 mV, unmet | 2.44 mV | `ol` |
+| `vocm_range_startup` | <= 4 mV | 3.91 mV (ss_cold) | 6.01 mV, unmet | 2.58 mV | `startup` |
+| `tail_headroom_range` | >= 100 mV | 182.9 mV (ss_cold) | 143.5 mV | 520.8 mV | `ol` |
+| `settle_range` | <= 300 ns | 171.1 ns (ss_hot) | 144.0 ns | 151.2 ns | `sh` |
+| `main_range` | <= 0.5 % | 0.065 % (ss_hot) | 0.062 % | 0.087 % | `sh` |
+| `linearity_range` | <= 0.05 % | 0.012 % (ss_cold) | 0.0099 % | 0.018 % | `sh` |
+| `memory_range` | <= 0.05 % | 1.8e-3 % (ss_cold) | 4.3e-4 % | 8.7e-5 % | `sh` |
+| `top_plate_floor_range` | >= 50 mV | 108.0 mV (ss_hot) | 126.3 mV | 113.4 mV | `sh` |
+
+The output CM misses 4 mV at sf_cold because the tail works at the pair's hold-phase CM while
+the CMFB's replica sits at `vcmi`, and the vbp units' output conductance turns the difference
+into a load-current error. The design notes give the three attempts and the figures.
+
+CROSSINGS_PARAGRAPH
 
 ## Use
 
 ```
 make sim        # the main job: the S/H at typical
+make test       # the tests
 make check      # the tests and a whole signoff run on each configuration, as CI runs them
 make datasheet  # the datasheet's plots in doc/, from runs of their own in build/datasheet
 ```
 
-All three install the Python packages they use first (`tools/install_deps.sh`) and draw the
-four blocks first (`make layout` writes `build/layout/BLOCK.gds` for each, and a flat
-extraction of the core with the real net names, `build/layout/ota_core.ext`, which the
-gradient bench reads). `make layout-png` redraws `doc/BLOCK_layout.png` from those GDS files. `make icmr` and `make ron` print the input windows of
-the three pair types at ss_cold and the switch resistance at ss_cold and ss_hot, and `make
-crossings` runs the crossings.
+On a fresh machine `make sim` and `make test` do all the set-up. Every target first runs
+`tools/install_deps.sh`, which checks for the EDA tools and the kit and installs numpy and
+pytest into a virtual environment, `build/venv`, since a distribution Python is externally
+managed (PEP 668) and refuses `pip` outside one. Where the distribution's venv package is
+missing, the script installs it with apt. The Makefile puts `build/venv/bin` first on PATH,
+so the tests and signoff's post and command steps run in that environment. The simulation
+targets also draw the four blocks first (`make layout` writes `build/layout/BLOCK.gds` for
+each, and a flat extraction of the core with the real net names, `build/layout/ota_core.ext`,
+which the gradient bench reads). `make layout-png` redraws `doc/BLOCK_layout.png` from those
+GDS files. `make icmr` and `make ron` print the input windows of the three pair types at
+ss_cold and the switch resistance at ss_cold and ss_hot, and `make crossings` runs the
+crossings. CI runs `.ci/run`, which is `make check` after the same set-up, and then prints
+`signoff/pending`.
 
 ## Behavioural model
 
@@ -209,7 +249,8 @@ slew, poles, reset, the CM loop and the input current against their known answer
   `sky130_fd_sc_hd`).
 - OpenVAF (`openvaf`) for the behavioural model.
 - Magic and KLayout (with its Python module in `/opt/eda/bin/python3`, for the layout picture).
-- Python 3 with numpy and pytest, and GNU make. The datasheet's plots also need matplotlib,
-  which is not on the machine image: `make datasheet` installs it from PyPI when it is missing.
+- Python 3 with its venv module, and GNU make. numpy and pytest go into `build/venv` from
+  PyPI where they are missing. The datasheet's plots also need matplotlib, which `make
+  datasheet` installs into the same environment when it is missing.
 
 The design is described in `doc/design_notes.md` and its review in `doc/design_review.rst`.

@@ -5,10 +5,11 @@ built from the SKY130 devices of `sky130_fd_pr`. It is the amplifier of the flip
 sample-and-hold in the 10-bit housekeeping SAR ADC, where it settles a 0.8 V differential
 step into 1 pF sampling capacitors and 2 pF of load a side to 0.05 % within 300 ns, from 1.62
 to 1.98 V and -40 to 85 C. In the whole run below, with all four blocks extracted from their
-layouts, it holds at least 71.3 dB of open-loop gain at every corner and draws 0.63 mW at
-typical.
+layouts, it holds at least 71.8 dB of open-loop gain at every corner and draws 0.63 mW at
+typical. Its references and bias may move over the operating ranges below.
 
-The first stage is a pfet_01v8_lvt pair (four 25/1.5 fingers a side) on a 60 uA tail, with
+The first stage is a pfet_01v8_lvt pair (four 25/1.5 fingers a side, bodies on vdd) on a
+60 uA tail, with
 an nfet_01v8 load whose gate line (vcmfb) is driven by the CMFB. The pair and its load are
 drawn as abutted D A B B A A B B A D rows with a dummy at each end, inside one guard ring, so
 that a linear threshold gradient cancels to first order. Each output is an nfet_01v8_lvt
@@ -16,8 +17,8 @@ common-source stage on a 105 uA source load, compensated by 3.75 pF of cap_mim_m
 series with about 850 ohm of res_high_po. The CMFB senses the output common mode through
 2 Mohm resistors bypassed by MIM capacitors and takes its reference current from a replica of
 a sixth of the input branch, biased at `vcmi`, so that the load's nominal current follows the
-tail's at every corner. A 1.35 pF capacitor on its sense node gives the CM loop twice the gain
-at DC that it has at its crossover.
+tail's at every corner. A 0.68 pF capacitor on its sense node makes the sense network a lag,
+so the CM loop has more gain at DC than at its crossover.
 
 | Block | Contents | View in the results |
 |---|---|---|
@@ -33,10 +34,10 @@ at DC that it has at its crossover.
 |---|---|---|
 | `vdd` | supply | 1.62 to 1.98 V |
 | `vss` | ground | also the substrate |
-| `ibias` | current input | 10 uA into the pin, from a source referred to vdd |
-| `vocm` | analog input | output common-mode reference, 0.9 V, gates only |
-| `vcmi` | analog input | input common-mode reference, 0.6 V, the level of the S/H's top-plate switches, gates only |
-| `inp`, `inn` | analog inputs | common mode at `vcmi`, set by the S/H's top-plate switches |
+| `ibias` | current input | 10 uA +- 20 % into the pin, from a source referred to vdd |
+| `vocm` | analog input | output common-mode reference, 0.9 V +- 50 mV, gates only |
+| `vcmi` | analog input | input common-mode reference, 0.52 V +- 50 mV, the level of the S/H's top-plate switches, gates only |
+| `inp`, `inn` | analog inputs | common mode at `vcmi` in reset, set by the S/H's top-plate switches, and vcmi + khold (vocm - input CM) in hold |
 | `outp`, `outn` | analog outputs | common mode at `vocm`, 0.8 V differential full scale |
 | `rst` | logic input | o1 equaliser, high in phi1 (vdd level), low elsewhere |
 
@@ -45,41 +46,56 @@ opposite input (outp to inn, outn to inp).
 
 ## Operating conditions
 
-| Parameter | Min | Typ | Max | Unit | Note |
+| Parameter | Min | Typ | Max | Unit | Rows that hold it |
 |---|---|---|---|---|---|
-| Supply vdd | 1.62 | 1.8 | 1.98 | V | |
-| Temperature | -40 | 27 | 85 | C | |
-| Bias current into ibias | | 10 | | uA | benches drive it through 10 Mohm and 0.1 pF, as a current DAC output |
-| vocm | | 0.9 | | V | benches drive it through 1 kohm |
-| vcmi | | 0.6 | | V | benches drive it through 100 ohm |
-| Output common mode | | vocm | | V | |
+| Supply vdd | 1.62 | 1.8 | 1.98 | V | every row, at the five corners |
+| Temperature | -40 | 27 | 85 | C | every row, at the five corners |
+| Bias current into ibias | 8 | 10 | 12 | uA | the range rows; benches drive it through 10 Mohm and 0.1 pF, as a current DAC output |
+| vocm | 0.85 | 0.9 | 0.95 | V | the range rows; benches drive it through 1 kohm |
+| vcmi | 0.47 | 0.52 | 0.57 | V | the range rows; benches drive it through 100 ohm |
+| Input signal's common mode | vocm - 0.05 | vocm | vocm + 0.05 | V | the range rows |
+| Output common mode | | vocm | | V | `startup`, `vocm_range`, `vocm_range_startup` |
 | Output swing a side | vocm - 0.4 | | vocm + 0.4 | V | 0.8 V differential, as characterised |
 | Sampling capacitor a side | | 1 | | pF | cap_mim_m3_1, flip-around feedback |
 | Load a side | | 2 | | pF | cap_mim_m3_1 to vss |
 
 The process corners are tt, ss at 1.62 V and ff at 1.98 V, with the kit's resistors and
 capacitors moved along with the transistors (high with ss, low with ff). The skewed processes
-sf and fs and the other supply and passive combinations are covered by the crossings below.
+sf and fs and the other supply and passive combinations are covered by the crossings below,
+and two of them, sf at 1.62 V and -40 C (sf_cold) and fs at 1.62 V and 85 C (fs_hot_lowv),
+carry the range rows as well.
+
+The range rows are judged at the ends of the four ranges, in every combination that can be
+worst. In hold the pair's common mode is not `vcmi`: the flip-around moves the bottom plates
+from the input signal's CM to the output CM, and the top plates follow by khold. The `sh`
+bench measures khold inside the holds, 0.92 to 1.02 where the input CM is below `vocm` and
+1.17 to 1.29 where it is above, because a full-scale step pulls the common mode down while
+the output slews. The open-loop and CM-loop benches therefore hold the pair at
+vcmi - khold (input CM - vocm), with khold 1.05 and 1.35, so the pair's common mode spans
+0.4025 to 0.6225 V over the ranges. For example, with `vcmi` at 0.57 V and the input CM
+50 mV below `vocm`, the pair sits at 0.6225 V in hold.
 
 The input common mode sits inside the lvt pair's input window at every corner. The nearest
-edge is the top one at ss_cold, 182 mV above `vcmi` (row `input_window`, whole run). The
-window is where the pair's differential transconductance stays within 3 dB of its peak, and
-at ss_cold it runs from -0.17 to 0.78 V (`make icmr`, schematic). Keep `vcmi` near 0.6 V. A
-lower level pulls the top plates towards ground in hold, and a higher one starves the tail,
-which has only 253 mV of Vsd at ss_cold.
+edge is the top one at ss_cold, 187 mV above the typical `vcmi` (row `input_window`, whole
+run). The window is where the pair's differential transconductance stays within 3 dB of its
+peak, and at ss_cold it runs from -0.36 to 0.71 V (`icmr`, schematic). A `vcmi` below the
+range pulls the top plates towards ground in hold, and one above it starves the tail, which
+has 183 mV of Vsd at ss_cold and 144 mV at sf_cold at the highest pair CM (row
+`tail_headroom_range`).
 
 ## Biasing
 
 The block needs one 10 uA current into `ibias`, from which the bias block makes every other
 bias. The design currents at typical are 60 uA in the tail, 105 uA in each output stage and
 60 uA in the CMFB, of which 10 uA go to each side of its error pair (the operating point in the
-design notes, schematic). The tail current moves with its Vsd, from 53.3 uA at ss_cold to
-64.4 uA at ff_hot (`ol`, whole run), and the replica in the CMFB follows it.
+design notes, schematic). The tail current moves with its Vsd, from 53.9 uA at ss_cold to
+63.5 uA at ff_hot (`ol`, whole run), and the replica in the CMFB follows it.
 
 `vocm` sets the output common mode and `vcmi` is the input common mode. Both drive gates only.
 The CMFB's replica of the input branch has its pair fingers on `vcmi`, so that its tail units
 see the core tail's Vsd. Give `vcmi` the level that the S/H's top-plate switches give the
-inputs. The two references are independent of each other.
+inputs. The two references are independent of each other, and each may sit anywhere in its
+range.
 
 ## Clocking in the S/H
 
@@ -109,7 +125,9 @@ shorts the first stage. Outside the S/H (open loop, loop-break tests) it is held
 
 The amplifier starts by itself. With the supply, `ibias` and the references ramped from zero
 in 1 us, the clocks running from phi2 and discharged capacitors, the output common mode is
-within 1.7 mV of `vocm` 10 us later at every corner (`startup`, whole run).
+within 1.9 mV of `vocm` 10 us later at every corner, and within 3.9 mV at every end of the
+operating ranges (`startup`, whole run). At sf_cold it is 6.0 mV off at the worst range end
+(known limits).
 
 ## Runs
 
@@ -121,10 +139,11 @@ switches and capacitors. "Extracted" in the tables means this netlist. The bench
 
 | Run | Command | What it holds | Time |
 |---|---|---|---|
-| whole run | `signoff run signoff/ota.toml` | every bench at the five corners, 100 mismatch samples of `ol` and 40 of `startup` at ss_cold, the planted faults | about 5 min on eight cores (219 s of rows, 69 s of faults) |
+| whole run | `signoff run signoff/ota.toml` | every bench at the five corners, the range rows at the ends of the operating ranges, 100 mismatch samples of `ol` and 40 of `startup` at ss_cold, the planted faults | about 12.5 min on eight cores (648 s of rows, 100 s of faults) |
+| skew run | `signoff run signoff/ota_skew.toml` | the range rows at sf_cold and fs_hot_lowv | about 3 min on eight cores |
 | block runs | `signoff run signoff/BLOCK.toml` for `ota_core`, `ota_stage2`, `ota_cmfb`, `ota_bias` | DRC, LVS and extraction of the block, its one row at the five corners | about 10 s each |
-| crossings run | `make crossings` | `ol`, `lb_dm`, `lb_cm`, `sh` and `startup` at fourteen crossings, in `build/crossings` | 2 min 45 s on eight cores |
-| datasheet runs | `make datasheet` | the runs behind the plots, in `build/datasheet` | 2 min 40 s (runs of 12, 51 and 86 s) |
+| crossings run | `make crossings` | `ol`, `lb_dm`, `lb_cm`, `sh` and `startup` at fourteen crossings, with the range rows' combinations, in `build/crossings` | CROSSINGS_TIME on eight cores |
+| datasheet runs | `make datasheet` | the runs behind the plots, in `build/datasheet` | DATASHEET_TIME |
 
 ## Results
 
@@ -134,37 +153,60 @@ project added.
 
 | Parameter | Row | Limit | tt | ss_cold | ss_hot | ff_cold | ff_hot | Unit | Source |
 |---|---|---|---|---|---|---|---|---|---|
-| Open-loop DC gain | `gain` | **>= 66** | 72.21 | 72.28 | 71.75 | 72.66 | 71.31 | dB | extracted |
-| Gain at typical | `gain_typical` | **>= 72** (stretch) | 72.21 | | | | | dB | extracted |
-| Differential-loop phase margin | `pm_diff` | **>= 55** | 79.43 | 81.14 | 79.27 | 79.41 | 77.48 | deg | extracted |
-| Differential-loop crossover | | | 8.95 | 9.81 | 7.52 | 11.30 | 8.49 | MHz | extracted |
-| CM-loop phase margin | `pm_cm` | **>= 50** | 64.75 | 68.71 | 67.84 | 61.30 | 59.93 | deg | extracted |
-| CM-loop crossover | | | 2.86 | 2.19 | 2.04 | 3.83 | 3.09 | MHz | extracted |
-| Settling of 0.8 V to 0.05 %, worse polarity | `settle` | **<= 300** | 133.8 | 140.3 | 156.7 | 109.6 | 127.2 | ns | extracted |
-| Settling of 0.4 V to 0.4 mV (0.1 %) | | | 106.0 | 108.2 | 125.9 | 84.8 | 103.2 | ns | extracted |
-| Held output against 0.8 V | `main`, `main_typical` | **<= 0.5** | 0.054 | 0.051 | 0.057 | 0.055 | 0.063 | % | extracted |
-| Half against full-scale gain error | `linearity` | <= 0.05 | 0.0008 | 0.0020 | 0.0043 | 0.0003 | 0.0009 | % | extracted |
-| Memory of the previous sample | `memory` | <= 0.05 | 7.8e-5 | 3.7e-6 | 3.4e-6 | 2.2e-5 | 2.4e-5 | % | extracted |
-| Lowest top-plate voltage | `top_plate_floor` | >= 50 | 264 | 230 | 230 | 274 | 293 | mV | extracted |
-| Output CM 10 us after power-up | `startup` | **<= 10** | 0.48 | 1.34 | 0.70 | 0.66 | 1.68 | mV | extracted |
-| Output CM error, open loop | | | 0.52 | 1.11 | 0.61 | 0.70 | 1.71 | mV | extracted |
-| Power, bias current included | `power` | **<= 1** (tt) | 0.633 | 0.535 | 0.548 | 0.731 | 0.726 | mW | extracted |
-| Input noise at 100 kHz, estimated from .noise | `noise` | **<= 40** (stretch) | 23.6 | 20.5 | 25.3 | 21.3 | 26.0 | nV/rtHz | extracted |
-| Offset shift, 0.5 mV/um gradient | `gradient` | **<= 0.25** | 0.018 | 0.022 | 0.015 | 0.023 | 0.015 | mV | extracted |
-| vcmi inside the pair's input window | `input_window` | >= 100 | 551 | 182 | 391 | 644 | 486 | mV | schematic |
+| Open-loop DC gain | `gain` | **>= 66** | 72.34 | 72.28 | 71.77 | 72.92 | 71.93 | dB | extracted |
+| Gain at typical | `gain_typical` | **>= 72** (stretch) | 72.34 | | | | | dB | extracted |
+| Differential-loop phase margin | `pm_diff` | **>= 55** | 78.38 | 80.65 | 78.65 | 77.69 | 75.73 | deg | extracted |
+| Differential-loop crossover | | | 10.25 | 10.72 | 8.21 | 13.95 | 10.15 | MHz | extracted |
+| CM-loop phase margin | `pm_cm` | **>= 50** | 61.50 | 67.14 | 65.10 | 58.16 | 56.51 | deg | extracted |
+| CM-loop crossover | | | 4.26 | 3.82 | 3.27 | 5.59 | 4.47 | MHz | extracted |
+| Settling of 0.8 V to 0.05 %, worse polarity | `settle` | **<= 300** | 118.9 | 133.0 | 146.0 | 90.8 | 104.1 | ns | extracted |
+| Settling of 0.4 V to 0.4 mV (0.1 %) | | | 91.8 | 100.4 | 115.0 | 68.1 | 82.3 | ns | extracted |
+| Held output against 0.8 V | `main`, `main_typical` | **<= 0.5** | 0.052 | 0.050 | 0.056 | 0.051 | 0.057 | % | extracted |
+| Half against full-scale gain error | `linearity` | <= 0.05 | 0.0012 | 0.0022 | 0.0042 | 0.0003 | 0.0005 | % | extracted |
+| Memory of the previous sample | `memory` | <= 0.05 | 5.6e-5 | 6.9e-5 | 1.4e-5 | 2.9e-5 | 5.9e-7 | % | extracted |
+| Lowest top-plate voltage | `top_plate_floor` | >= 50 | 163 | 176 | 144 | 193 | 174 | mV | extracted |
+| Output CM 10 us after power-up | `startup` | **<= 10** | 0.80 | 0.36 | 0.29 | 0.98 | 1.92 | mV | extracted |
+| Output CM error, open loop | | | 0.81 | 0.30 | 0.32 | 1.00 | 1.93 | mV | extracted |
+| Power, bias current included | `power` | **<= 1** (tt) | 0.632 | 0.537 | 0.547 | 0.728 | 0.723 | mW | extracted |
+| Input noise at 100 kHz, estimated from .noise | `noise` | **<= 40** (stretch) | 21.7 | 19.5 | 24.1 | 18.7 | 23.4 | nV/rtHz | extracted |
+| Offset shift, 0.5 mV/um gradient | `gradient` | **<= 0.25** | 0.015 | 0.020 | 0.013 | 0.017 | 0.012 | mV | extracted |
+| vcmi inside the pair's input window | `input_window` | >= 100 | 538 | 187 | 408 | 594 | 688 | mV | schematic |
 | S/H switch on-resistance, 0 V to vdd | `switch_ron` | <= 2 | 0.47 | 1.56 | 0.82 | 0.28 | 0.33 | kohm | schematic |
 | vbp bias-loop phase margin | `pm_vbp` | >= 45 | 104.14 | 105.77 | 104.16 | 104.30 | 103.50 | deg | extracted |
-| Model against transistors on settling, worse polarity | `model` | **<= 15** | 4.45 | 2.31 | 4.10 | 4.76 | 6.92 | % | model against extracted |
-| DC gain of the fitted model | `model_gain` | >= 66 | 72.21 | 72.28 | 71.75 | 72.66 | 71.31 | dB | model, fitted on extracted |
+| Model against transistors on settling, worse polarity | `model` | **<= 15** | 2.85 | 1.52 | 3.22 | 3.38 | 6.00 | % | model against extracted |
+| DC gain of the fitted model | `model_gain` | >= 66 | 72.34 | 72.28 | 71.77 | 72.92 | 71.93 | dB | model, fitted on extracted |
 
 The crossovers and the open-loop output CM error are printed by `lb_dm`, `lb_cm` and `ol`
 beside their rows. The settling times are read against each hold phase's own final value. The
-held output falls short of the sampled value by 0.051 to 0.063 %, a fixed gain error that the
+held output falls short of the sampled value by 0.050 to 0.057 %, a fixed gain error that the
 ADC takes up. The power limit applies at typical, and the other corners are given for
 information. All four planted faults of the whole run are caught. A Miller capacitor tied
-to the other output fails `pm_diff` (-1.4 deg at ff_hot), the pair's fingers grouped apart in
-the core's script fail `gradient` (1.80 mV at ff_cold), and the CMFB's sensing resistors typed
-100 times short fail `gain` and `model_gain` (62.7 dB at ff_hot in both).
+to the other output fails `pm_diff` (-0.8 deg at ff_hot), the pair's fingers grouped apart in
+the core's script fail `gradient` (1.79 mV at ff_hot), and the CMFB's sensing resistors typed
+100 times short fail `gain` and `model_gain` (63.4 dB at ff_hot in both).
+
+### Over the operating ranges
+
+Each range row is the worst over the combinations of the range ends at one corner (whole runs
+of `signoff/ota.toml` and `signoff/ota_skew.toml`, extracted). The output CM rows are missed at
+sf_cold and stand on `signoff/pending` (known limits).
+
+| Row | Limit | tt | ss_cold | ss_hot | ff_cold | ff_hot | sf_cold | fs_hot_lowv |
+|---|---|---|---|---|---|---|---|---|
+| `pm_cm_range` | >= 50 deg | 61.0 | 66.2 | 64.7 | 57.6 | 55.9 | 63.1 | 60.1 |
+| `gain_range` | >= 66 dB | 71.83 | 71.73 | 71.19 | 72.43 | 71.38 | 71.33 | 68.89 |
+| `vocm_range` | <= 4 mV | 2.00 | 3.84 | 2.05 | 2.05 | 3.02 | 6.28 | 2.44 |
+| `vocm_range_startup` | <= 4 mV | 2.13 | 3.91 | 2.31 | 2.12 | 3.10 | 6.01 | 2.58 |
+| `tail_headroom_range` | >= 100 mV | 482.4 | 182.9 | 344.9 | 611.6 | 775.8 | 143.5 | 520.8 |
+| `settle_range` | <= 300 ns | 139.1 | 159.8 | 171.1 | 106.0 | 119.8 | 144.0 | 151.2 |
+| `main_range` | <= 0.5 % | 0.056 | 0.063 | 0.065 | 0.056 | 0.062 | 0.062 | 0.087 |
+| `linearity_range` | <= 0.05 % | 0.0045 | 0.012 | 0.011 | 0.0047 | 0.0046 | 0.0099 | 0.018 |
+| `memory_range` | <= 0.05 % | 4.0e-05 | 1.8e-03 | 5.4e-05 | 7.5e-04 | 7.6e-05 | 4.3e-04 | 8.7e-05 |
+| `top_plate_floor_range` | >= 50 mV | 121.5 | 118.0 | 108.0 | 128.0 | 130.6 | 126.3 | 113.4 |
+
+The output CM rows take `ol` at the operating point and `startup` 10 us after power-up, on
+nominal devices. Their 4 mV leaves room for 3.5 mV rms of mismatch within the 10 mV of the
+specification's start-up row.
 
 ![Differential loop gain](loop_dm.png)
 
@@ -190,17 +232,17 @@ where the specification sets them and where the tail has the least headroom.
 
 | Parameter | Row | Limit | Result | Source |
 |---|---|---|---|---|
-| Input offset sigma, 100 samples | `offset_sigma` | **<= 2 mV** | 1.10 mV | extracted, whole run |
+| Input offset sigma, 100 samples | `offset_sigma` | **<= 2 mV** | 1.11 mV | extracted, whole run |
 | First 40 samples with 66 dB and 6 mV | `yield_40` | **>= 38 of 40** | 40 | extracted, whole run |
 | First 40 samples with the open-loop output CM within 10 mV | `vocm_mismatch` | >= 38 of 40 | 40 | extracted, whole run |
 | First 40 samples with the output CM within 10 mV, 10 us after power-up | `startup_mismatch` | >= 39 of 40 | 40 | extracted, whole run |
-| Offset over 100 samples | | | -3.19 to 2.07 mV | extracted, whole run |
-| Open-loop output CM error over 100 samples | | | 3.40 mV rms, 7.87 mV worst | extracted, whole run |
-| Output CM error 10 us after power-up, 40 samples | | | 3.55 mV rms, 7.01 mV worst | extracted, whole run |
-| Gain over 100 samples | | | 72.13 to 72.40 dB | extracted, whole run |
+| Offset over 100 samples | | | -3.15 to 2.06 mV | extracted, whole run |
+| Open-loop output CM error over 100 samples | | | 3.15 mV rms, 6.70 mV worst | extracted, whole run |
+| Output CM error 10 us after power-up, 40 samples | | | 3.21 mV rms, 7.00 mV worst | extracted, whole run |
+| Gain over 100 samples | | | 72.13 to 72.42 dB | extracted, whole run |
 
 The offset is untrimmed. A linear gradient adds little to it, because the common-centroid
-rows cancel its first-order term (0.023 mV at worst under 0.5 mV/um, row `gradient` above).
+rows cancel its first-order term (0.020 mV at worst under 0.5 mV/um, row `gradient` above).
 
 ![Offset histogram](offset_ss_cold.png)
 
@@ -245,15 +287,15 @@ them carry estimated wire loads.
 
 | Block | Size | Area | Wiring capacitance | LVS | Picture |
 |---|---|---|---|---|---|
-| `ota_core` | 45.7 x 55.9 um | 2569 um2 | 346 fF | 50 devices, 8 ports | `ota_core_layout.png` |
+| `ota_core` | 45.7 x 55.9 um | 2569 um2 | 356 fF | 50 devices, 8 ports | `ota_core_layout.png` |
 | `ota_stage2` | 105.4 x 79.8 um | 8405 um2 | 843 fF | 113 devices, 8 ports | `ota_stage2_layout.png` |
-| `ota_cmfb` | 83.5 x 144.5 um | 12069 um2 | 431 fF | 90 devices, 8 ports | `ota_cmfb_layout.png` |
+| `ota_cmfb` | 75.5 x 139.8 um | 10649 um2 | 410 fF | 90 devices, 8 ports | `ota_cmfb_layout.png` |
 | `ota_bias` | 57.4 x 48.0 um | 2753 um2 | 202 fF | 49 devices, 5 ports | `ota_bias_layout.png` |
 
-The four blocks add up to 25,796 um2. The Miller capacitors take most of stage 2, and the
+The four blocks add up to 24,376 um2. The Miller capacitors take most of stage 2, and the
 CMFB's sense strings (about 4.3 mm of 0.35 um poly) and its three capacitors take most of the
 CMFB. The core has its tail row at the top, the pair in its own n-well and guard ring in the
-middle, and the load row at the bottom, all on one vertical axis. Stage 2 is two halves
+middle, its well on vdd, and the load row at the bottom, all on one vertical axis. Stage 2 is two halves
 mirrored about its centre line. The CMFB's sense strings are interleaved in a common-centroid
 order, and its error pair and mirror are common-centroid rows with dummies.
 
@@ -295,15 +337,15 @@ the settling times to 0.05 % (whole run, model fitted on the four extracted bloc
 
 | Corner | Transistors, +0.8 V | Model, +0.8 V | Transistors, -0.8 V | Model, -0.8 V | Worse error |
 |---|---|---|---|---|---|
-| tt | 130.5 ns | 136.4 ns | 133.8 ns | 136.4 ns | 4.45 % |
-| ss_cold | 140.0 ns | 143.2 ns | 140.3 ns | 143.2 ns | 2.31 % |
-| ss_hot | 155.5 ns | 161.8 ns | 156.7 ns | 161.8 ns | 4.10 % |
-| ff_cold | 105.2 ns | 110.2 ns | 109.6 ns | 110.2 ns | 4.76 % |
-| ff_hot | 121.8 ns | 130.2 ns | 127.2 ns | 130.2 ns | 6.92 % |
+| tt | 118.4 ns | 121.7 ns | 118.9 ns | 121.7 ns | 2.85 % |
+| ss_cold | 132.8 ns | 134.8 ns | 133.0 ns | 134.8 ns | 1.52 % |
+| ss_hot | 145.8 ns | 150.5 ns | 146.0 ns | 150.5 ns | 3.22 % |
+| ff_cold | 90.0 ns | 93.0 ns | 90.8 ns | 93.0 ns | 3.38 % |
+| ff_hot | 102.7 ns | 108.9 ns | 104.1 ns | 108.9 ns | 6.00 % |
 
-The fitted elements at tt give an idea of their size: gm1 0.361 mS, i1max 31.4 uA, cc
-4.00 pF, rz 824 ohm, gm2 1.80 mS, c1 2.34 pF, cin 0.544 pF a side (so a feedback factor of
-about 0.65 in the S/H) and a CM crossover of 2.86 MHz (`model` bench at tt, whole run). The
+The fitted elements at tt give an idea of their size: gm1 0.394 mS, i1max 31.0 uA, cc
+4.00 pF, rz 824 ohm, gm2 1.80 mS, c1 2.33 pF, cin 0.467 pF a side (so a feedback factor of
+about 0.68 in the S/H) and a CM crossover of 4.26 MHz (`model` bench at tt, whole run). The
 model's first-stage current is exactly symmetrical, while the transistors settle the two signs
 up to 5 ns apart. Its second pole is 1.25 to 1.35 times lower than the transistors', whose
 transconductances lag in phase, so the model is 2 to 3 deg more stable in unity feedback. Its
@@ -322,15 +364,21 @@ To use it, run `make model` and take the `ota_model.spice` of the wanted corner 
   4.6 % of each Miller capacitor. It looks counted twice (the design notes give the figures)
   and makes the extracted runs settle a few nanoseconds slower than the drawing would.
 - The figures hold for the flip-around S/H with 1 pF sampling and 2 pF load capacitors a side,
-  `vcmi` at 0.6 V and `vocm` at 0.9 V. Other feedback factors, loads and reference levels are
-  not characterised.
-- The CM loop has the least margin: `pm_cm` is 59.9 deg at ff_hot against its limit of
-  50 deg. Its sense network is a lag, so after a CM kick the output common mode first
-  recovers at the 2 to 4 MHz crossover, and its last part settles more slowly, at the
-  doublet of the sense network (about 80 and 300 kHz by hand calculation). Output CM
-  transients have no row.
-- The stretch gain of 72 dB is met at typical by 0.2 dB only. It is not asked at the other
-  corners, where the gain falls to 71.3 dB (ff_hot) and at the crossings to 70.0 dB (fs_lv_hot).
+  with `vcmi`, `vocm`, the input signal's CM and ibias in their operating ranges. Other
+  feedback factors, loads and reference levels are not characterised.
+- At sf_cold (sf, 1.62 V, -40 C) the output CM misses its 4 mV range rows: 6.3 mV in the open
+  loop and 6.0 mV after power-up at the worst range ends, where the pair's hold-phase CM and
+  the CMFB's replica at `vcmi` are furthest apart. It stays inside the specification's 10 mV
+  on nominal devices, with less room for mismatch. Both rows are on `signoff/pending`.
+- The CM loop has the least margin: `pm_cm` is 56.5 deg at ff_hot against its limit of
+  50 deg, and 55.9 deg at the worst range end there. Its sense network is a lag, so after a
+  CM kick the output common mode first recovers at the 3 to 6 MHz crossover, and its last
+  part settles more slowly, at the doublet of the sense network. Output CM transients have
+  no row, but they move the pair's CM in hold by up to 1.29 times the input CM's offset from
+  `vocm` (khold, above).
+- The stretch gain of 72 dB is met at typical by 0.3 dB only. It is not asked at the other
+  corners, where the gain falls to 71.8 dB (ss_hot), at the range ends to 68.9 dB
+  (fs_hot_lowv) and at the crossings to CROSSING_MIN_GAIN.
 - The offset, yield and output CM rows under mismatch are run at ss_cold alone.
 - The noise figure is an estimate from .noise of the open-loop amplifier, not of the clocked
   S/H, because ngspice has no periodic noise analysis and its devices are silent in transient.

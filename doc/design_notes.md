@@ -87,7 +87,7 @@ Moved to the range ends with the previous design, the CM loop broke at sf_cold i
   sampling capacitors (see the CM loop below) gains on the CMFB. The crossover then falls
   into the phase valley of the sense lag, and pm_cm drops by 30 to 60 deg within 30 mV of
   tail Vsd. With the previous lag it held 50 deg down to 140 mV of Vsd at sf_cold with
-  ibias + 20 %, and the nominal `vcmi` of 0.6 V left only 115 mV at `vcmi` + 100 mV.
+  ibias + 20 %, and the old nominal `vcmi` of 0.6 V left only 115 mV at `vcmi` + 100 mV.
 
 At fs_hot_lowv the low end was bounded by gain instead. The pair's drains sit at the driver's
 Vgs (0.5 V there) and its Vsg is only 0.34 V, so at a pair CM of 0.45 V the pair had 287 mV
@@ -453,17 +453,17 @@ extracted, so that the model sees the same circuit as every other bench.
   frequency 1 to 2 % lower. The model has no output clipping at the rails and no noise.
 
 Against the transistor S/H, with one full-scale step of each sign, the model's settling time is
-within 2.3 to 6.9 % at the five corners. The worst is at ff_hot, where the model settles both
-steps in 130.2 ns against the transistors' 121.8 ns (rising) and 127.2 ns (falling). Its
-fitted gain is that of the open loop, 71.3 dB at ff_hot. These are from the whole run, with all
-four blocks extracted. With the first CMFB the worst was 4.1 % (122.2 against 117.4 ns), and
-with the first CMFB and the drawn stage 2 it was 3.1 % (`signoff sim` of `sh` and `model` at
-ss_hot and ff_hot). So the new CMFB moved the transistors, not the model: at ff_hot they settle
-in 121.8 and 127.2 ns with it, against 126.6 and 131.2 ns with the first CMFB, while the model
-reads 130.2 and 130.6 ns. A change of the model's gcm to its low-frequency Y reading moves its
-settling by less than 0.1 ns, so the model's CM loop speed is not the cause. The model's second
-stage is linear and its two steps stay equal, while the transistors' steps differ by 5 ns. We
-have not traced that asymmetry further.
+within 1.5 to 6.0 % at the five corners. The worst is at ff_hot, where the model settles both
+steps in 108.9 ns against the transistors' 102.7 ns (rising) and 104.1 ns (falling). Its
+fitted gain is that of the open loop, 71.8 dB at its lowest (ss_hot). These are from the whole
+run, with all four blocks extracted. With the pair's bodies on vdd the fitted input
+capacitance fell from 0.544 to 0.467 pF a side at tt, so the feedback factor rose and both
+the transistors and the model settle faster than before (118.9 against 133.8 ns at tt for the
+transistors). Before these changes the worst was 6.9 % at ff_hot (130.2 against 121.8 and
+127.2 ns), and with the first CMFB 4.1 %. A change of the model's gcm to its low-frequency Y
+reading moves its settling by less than 0.1 ns, so the model's CM loop speed is not the
+cause. The model's second stage is linear and its two steps stay equal, while the
+transistors' steps differ by 1 to 5 ns. We have not traced that asymmetry further.
 
 ## Design failures
 
