@@ -1,7 +1,7 @@
 * bench supplies, bias current and reference levels (static)
-* The input signal's common mode is vocm + dvin. In hold the pair's CM reaches vcmi - khold dvin,
-* with khold from sh at its worst over the corners: 1.05 where dvin < 0 lifts the pair, 1.35
-* where dvin > 0 drops it (the latter adds the CM dip of a full-scale step).
+* The input signal's common mode is vocm + dvin. In hold the pair's CM reaches vcmi - khold dvin.
+* sh reads khold up to 1.02 where dvin < 0 lifts the pair and up to 1.29 where dvin > 0 drops
+* it, since a full-scale step adds a CM dip, so the decks take 1.05 and 1.35.
 * The range rows move vcmi, vocm, dvin and ib.
 .param vcmi_typ=0.52 vcmi=0.52 vocm=0.9 dvin=0 ib=10u khold_up=1.05 khold_down=1.35
 

@@ -142,7 +142,18 @@ The output CM misses 4 mV at sf_cold because the tail works at the pair's hold-p
 the CMFB's replica sits at `vcmi`, and the vbp units' output conductance turns the difference
 into a load-current error. The design notes give the three attempts and the figures.
 
-CROSSINGS_PARAGRAPH
+`make crossings` runs the shortest benches at fourteen crossings of the specification's
+ranges, outside CI, with all four blocks extracted, at the nominal levels and at the range
+rows' combinations of the operating ranges' ends. Every row that they feed is met there but
+the two output CM range rows at sf, 1.62 V, -40 C (the corner sf_cold above), with pm_cm
+56.4 deg, settling 161.9 ns and gain 68.9 dB at their worst crossings. The table is in
+`doc/design_notes.md`. Four planted faults are caught in the whole run. A Miller capacitor
+tied to the other output (in the stage-2 script and schematic alike) fails `pm_diff`. The
+pair's fingers grouped apart in the core's script (LVS still matches) fail `gradient`. The
+CMFB's sensing resistors typed 100 times short in its script and schematic fail both `gain`
+and `model_gain` (63.4 dB at ff_hot). `signoff/pending` holds the chopped mode, which is not
+built yet (its rows, the `ota_chop` cell, the `sh_chop`, `logic` and `flow` benches and the
+logic fault), and the two output CM rows of `signoff/ota_skew.toml` at sf_cold.
 
 ## Use
 

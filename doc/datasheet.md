@@ -142,7 +142,7 @@ switches and capacitors. "Extracted" in the tables means this netlist. The bench
 | whole run | `signoff run signoff/ota.toml` | every bench at the five corners, the range rows at the ends of the operating ranges, 100 mismatch samples of `ol` and 40 of `startup` at ss_cold, the planted faults | about 12.5 min on eight cores (648 s of rows, 100 s of faults) |
 | skew run | `signoff run signoff/ota_skew.toml` | the range rows at sf_cold and fs_hot_lowv | about 3 min on eight cores |
 | block runs | `signoff run signoff/BLOCK.toml` for `ota_core`, `ota_stage2`, `ota_cmfb`, `ota_bias` | DRC, LVS and extraction of the block, its one row at the five corners | about 10 s each |
-| crossings run | `make crossings` | `ol`, `lb_dm`, `lb_cm`, `sh` and `startup` at fourteen crossings, with the range rows' combinations, in `build/crossings` | CROSSINGS_TIME on eight cores |
+| crossings run | `make crossings` | `ol`, `lb_dm`, `lb_cm`, `sh` and `startup` at fourteen crossings, with the range rows' combinations, in `build/crossings` | 22 min on eight cores |
 | datasheet runs | `make datasheet` | the runs behind the plots, in `build/datasheet` | DATASHEET_TIME |
 
 ## Results
@@ -251,31 +251,36 @@ The input offset of the 100 samples at ss_cold (datasheet run `signoff sim signo
 
 ## Crossings
 
-The crossings run `ol`, `lb_dm`, `lb_cm`, `sh` and `startup` once at fourteen combinations
-of the specification's ranges, outside CI. Their names give process, supply (lv for 1.62 V,
-hv for 1.98 V) and temperature, so that fs_lv_hot is fs at 1.62 V and 85 C. They are ff at
-1.62 V, ss at 1.98 V, and sf and fs at both supplies, each at both temperatures, with two
-more that move the passives against the transistors: ss_rc_low (ss, 1.62 V, -40 C,
-resistors and capacitors low) and ff_rc_high (ff, 1.98 V, 85 C, resistors and capacitors
-high). Every row that these benches feed is met at every crossing. The table gives the worst
-crossing of each figure (crossings run, extracted).
+The crossings run `ol`, `lb_dm`, `lb_cm`, `sh` and `startup` at fourteen combinations of the
+specification's ranges, outside CI, at the nominal levels and at the operating ranges' ends
+that the range rows take. Their names give process, supply (lv for 1.62 V, hv for 1.98 V) and
+temperature, so that fs_lv_hot is fs at 1.62 V and 85 C. They are ff at 1.62 V, ss at 1.98 V,
+and sf and fs at both supplies, each at both temperatures, with two more that move the
+passives against the transistors: ss_rc_low (ss, 1.62 V, -40 C, resistors and capacitors low)
+and ff_rc_high (ff, 1.98 V, 85 C, resistors and capacitors high). Every row that these
+benches feed is met at every crossing but the two output CM range rows at sf_lv_cold, the
+corner that `signoff/ota_skew.toml` calls sf_cold. The table gives the worst crossing of each
+figure (crossings run, extracted).
 
 | Parameter | Row | Limit | Worst | At | Range over the fourteen | Unit |
 |---|---|---|---|---|---|---|
-| Open-loop DC gain | `gain` | **>= 66** | 69.99 | fs_lv_hot | 69.99 to 72.85 | dB |
-| Differential-loop phase margin | `pm_diff` | **>= 55** | 76.47 | ss_rc_low | 76.47 to 83.35 | deg |
-| CM-loop phase margin | `pm_cm` | **>= 50** | 60.96 | ff_lv_hot | 60.96 to 68.58 | deg |
-| Settling of 0.8 V to 0.05 % | `settle` | **<= 300** | 161.6 | ff_rc_high | 105.8 to 161.6 | ns |
-| Held output against 0.8 V | `main` | **<= 0.5** | 0.074 | fs_lv_hot | 0.046 to 0.074 | % |
-| Half against full-scale gain error | `linearity` | <= 0.05 | 0.0148 | fs_lv_cold | 0.0005 to 0.0148 | % |
-| Memory of the previous sample | `memory` | <= 0.05 | 1.6e-04 | ff_lv_cold | 1.0e-06 to 1.6e-04 | % |
-| Lowest top-plate voltage | `top_plate_floor` | >= 50 | 240 | ss_hv_hot | 240 to 280 | mV |
-| Output CM 10 us after power-up | `startup` | **<= 10** | 3.13 | sf_lv_cold | 0.16 to 3.13 | mV |
-| Power | `power` | **<= 1** (tt) | 0.726 | fs_hv_cold | 0.531 to 0.726 | mW |
+| Open-loop DC gain, range ends included | `gain`, `gain_range` | **>= 66** | 68.89 | fs_lv_hot | 68.89 to 73.58 | dB |
+| Differential-loop phase margin | `pm_diff` | **>= 55** | 75.56 | ss_rc_low | 75.56 to 82.73 | deg |
+| CM-loop phase margin, range ends included | `pm_cm`, `pm_cm_range` | **>= 50** | 56.40 | ff_lv_hot | 56.40 to 67.05 | deg |
+| Settling of 0.8 V to 0.05 % | `settle`, `settle_range` | **<= 300** | 161.9 | ff_rc_high | 84.5 to 161.9 | ns |
+| Held output against 0.8 V | `main`, `main_range` | **<= 0.5** | 0.087 | fs_lv_hot | 0.044 to 0.087 | % |
+| Half against full-scale gain error | `linearity`, `linearity_range` | <= 0.05 | 0.0386 | fs_lv_cold | 0.0003 to 0.0386 | % |
+| Memory of the previous sample | `memory`, `memory_range` | <= 0.05 | 9.2e-04 | ss_rc_low | 3.8e-08 to 9.2e-04 | % |
+| Lowest top-plate voltage | `top_plate_floor`, `top_plate_floor_range` | >= 50 | 85 | ss_hv_hot | 85 to 241 | mV |
+| Output CM 10 us after power-up | `startup` | **<= 10** | 2.20 | fs_hv_hot | 0.00 to 2.20 | mV |
+| Output CM at the range ends, open loop | `vocm_range` | <= 4 | 6.28 | sf_lv_cold | 0.00 to 6.28 | mV |
+| Output CM at the range ends, after power-up | `vocm_range_startup` | <= 4 | 6.01 | sf_lv_cold | 0.02 to 6.01 | mV |
+| Tail Vsd at the range ends | `tail_headroom_range` | >= 100 | 144 | sf_lv_cold | 144 to 1035 | mV |
+| Power | `power` | **<= 1** (tt) | 0.723 | fs_hv_cold | 0.535 to 0.723 | mW |
 
-The stretch gain of 72 dB, which the specification asks at typical alone, is missed at seven
+The stretch gain of 72 dB, which the specification asks at typical alone, is missed at most
 crossings. The power limit, too, applies at typical, and the crossings' figures are given for
-information.
+information. The design notes give every crossing's figures.
 
 ## Layout and area
 
@@ -378,7 +383,7 @@ To use it, run `make model` and take the `ota_model.spice` of the wanted corner 
   `vocm` (khold, above).
 - The stretch gain of 72 dB is met at typical by 0.3 dB only. It is not asked at the other
   corners, where the gain falls to 71.8 dB (ss_hot), at the range ends to 68.9 dB
-  (fs_hot_lowv) and at the crossings to CROSSING_MIN_GAIN.
+  (fs_hot_lowv) and at the crossings to 68.9 dB (fs_lv_hot).
 - The offset, yield and output CM rows under mismatch are run at ss_cold alone.
 - The noise figure is an estimate from .noise of the open-loop amplifier, not of the clocked
   S/H, because ngspice has no periodic noise analysis and its devices are silent in transient.

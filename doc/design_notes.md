@@ -318,38 +318,45 @@ by the distance between the two sides' centroids times g.
 
 ## Crossings
 
-`make crossings` runs `ol`, `lb_dm`, `lb_cm`, `sh` and `startup` once at fourteen crossings of
+`make crossings` runs `ol`, `lb_dm`, `lb_cm`, `sh` and `startup` at fourteen crossings of
 the specification's ranges, with the configuration `crossings/ota.toml` (outside `signoff/`,
-so CI does not run it). The table is from that run (`build/crossings/spec/values.csv`, 2 min
-45 s on eight cores), with all four blocks extracted. Every row of the specification that
-these benches feed is met at every crossing. The stretch gain of 72 dB, which is only asked at
-typical, is missed at seven of them (70.0 dB worst, fs at 1.62 V, 85 C).
+so CI does not run it). It includes `signoff/ota.toml`, so the range rows run there too, at
+every combination of the operating ranges' ends that they take. The table is from that run
+(`build/crossings/spec/values.csv`, 22 min on eight cores), with all four blocks extracted.
+Each figure is the worst over the nominal levels and the range ends at that crossing.
 
-| Crossing | Conditions | Gain (dB) | pm_diff (deg) | pm_cm (deg) | Settling (ns) | Held error (%) | Output CM (mV) | Memory (%) |
-|---|---|---|---|---|---|---|---|---|
-| ff_lv_cold | ff, 1.62 V, -40 C | 72.13 | 78.5 | 62.4 | 112.1 | 0.061 | 0.32 | 1.6e-04 |
-| ff_lv_hot | ff, 1.62 V, 85 C | 70.73 | 76.9 | 61.0 | 127.7 | 0.074 | 0.54 | 1.0e-05 |
-| ss_hv_cold | ss, 1.98 V, -40 C | 72.85 | 83.3 | 68.6 | 133.1 | 0.046 | 0.16 | 7.7e-06 |
-| ss_hv_hot | ss, 1.98 V, 85 C | 72.33 | 80.3 | 67.1 | 152.8 | 0.050 | 1.12 | 1.4e-05 |
-| sf_lv_cold | sf, 1.62 V, -40 C | 71.85 | 80.0 | 64.1 | 124.8 | 0.056 | 3.13 | 2.5e-06 |
-| sf_lv_hot | sf, 1.62 V, 85 C | 71.29 | 77.8 | 66.3 | 136.9 | 0.063 | 2.78 | 7.1e-06 |
-| sf_hv_cold | sf, 1.98 V, -40 C | 72.46 | 81.2 | 65.7 | 116.9 | 0.051 | 0.16 | 6.1e-05 |
-| sf_hv_hot | sf, 1.98 V, 85 C | 71.86 | 78.5 | 64.2 | 134.0 | 0.055 | 1.03 | 1.9e-05 |
-| fs_lv_cold | fs, 1.62 V, -40 C | 72.30 | 80.5 | 65.6 | 131.0 | 0.056 | 0.40 | 5.0e-06 |
-| fs_lv_hot | fs, 1.62 V, 85 C | 69.99 | 78.6 | 64.3 | 149.1 | 0.074 | 0.55 | 2.8e-05 |
-| fs_hv_cold | fs, 1.98 V, -40 C | 72.80 | 81.6 | 64.7 | 127.3 | 0.050 | 0.58 | 4.4e-06 |
-| fs_hv_hot | fs, 1.98 V, 85 C | 70.56 | 79.3 | 63.4 | 147.1 | 0.063 | 1.77 | 9.3e-06 |
-| ss_rc_low | ss, 1.62 V, -40 C, res and cap low | 72.28 | 76.5 | 61.8 | 105.8 | 0.058 | 0.53 | 1.7e-05 |
-| ff_rc_high | ff, 1.98 V, 85 C, res and cap high | 71.35 | 81.1 | 67.2 | 161.6 | 0.055 | 1.11 | 1.0e-06 |
+| Crossing | Conditions | Gain (dB) | pm_diff (deg) | pm_cm (deg) | Settling (ns) | Held error (%) | Linearity (%) | Output CM, ol (mV) | Output CM, startup (mV) | Tail Vsd (mV) | Top plates (mV) |
+|---|---|---|---|---|---|---|---|---|---|---|---|
+| ff_lv_cold | ff, 1.62 V, -40 C | 71.69 | 77.4 | 58.0 | 118.2 | 0.065 | 0.0167 | 1.71 | 1.67 | 311 | 134 |
+| ff_lv_hot | ff, 1.62 V, 85 C | 70.19 | 75.6 | 56.4 | 129.4 | 0.084 | 0.0151 | 2.23 | 2.32 | 475 | 138 |
+| ss_hv_cold | ss, 1.98 V, -40 C | 72.41 | 82.7 | 66.3 | 142.2 | 0.050 | 0.0042 | 1.92 | 2.09 | 476 | 107 |
+| ss_hv_hot | ss, 1.98 V, 85 C | 72.01 | 79.4 | 64.3 | 159.0 | 0.051 | 0.0035 | 2.60 | 2.78 | 641 | 85 |
+| sf_lv_cold | sf, 1.62 V, -40 C | 71.33 | 79.4 | 63.1 | 144.0 | 0.062 | 0.0099 | 6.28 | 6.01 | 144 | 126 |
+| sf_lv_hot | sf, 1.62 V, 85 C | 70.79 | 77.1 | 61.6 | 150.8 | 0.071 | 0.0113 | 3.39 | 3.18 | 303 | 128 |
+| sf_hv_cold | sf, 1.98 V, -40 C | 71.98 | 80.4 | 63.1 | 125.5 | 0.054 | 0.0036 | 1.94 | 2.07 | 432 | 121 |
+| sf_hv_hot | sf, 1.98 V, 85 C | 71.52 | 77.5 | 61.0 | 139.1 | 0.057 | 0.0037 | 2.49 | 2.63 | 597 | 113 |
+| fs_lv_cold | fs, 1.62 V, -40 C | 71.81 | 79.5 | 61.6 | 137.4 | 0.061 | 0.0386 | 1.47 | 1.60 | 356 | 125 |
+| fs_lv_hot | fs, 1.62 V, 85 C | 68.89 | 77.4 | 60.1 | 151.2 | 0.087 | 0.0182 | 2.44 | 2.58 | 521 | 113 |
+| fs_hv_cold | fs, 1.98 V, -40 C | 72.67 | 80.3 | 61.3 | 124.8 | 0.051 | 0.0050 | 2.06 | 2.17 | 659 | 119 |
+| fs_hv_hot | fs, 1.98 V, 85 C | 70.99 | 77.8 | 59.7 | 141.1 | 0.066 | 0.0079 | 3.29 | 3.42 | 823 | 97 |
+| ss_rc_low | ss, 1.62 V, -40 C, res and cap low | 71.74 | 75.6 | 58.6 | 119.0 | 0.066 | 0.0107 | 3.67 | 3.62 | 181 | 136 |
+| ff_rc_high | ff, 1.98 V, 85 C, res and cap high | 71.42 | 80.1 | 64.1 | 161.9 | 0.054 | 0.0032 | 2.90 | 3.07 | 777 | 102 |
 
-The output CM column is `startup.vocm_err_mv`, the held error is `sh.gain_err_pct` and the
-memory is `sh.memory_pct`. Against the previous table, taken with only the core drawn, pm_cm
-rose from 53.1 to 61.0 deg at its worst crossing (ff_lv_hot) and the worst output CM fell from
-4.61 to 3.13 mV (sf_lv_cold), while settling at its worst crossing (ff_rc_high) grew from
-154.9 to 161.6 ns with the drawn stage 2. Before the repairs of the reset, the output CM and
-the unit copies, the first cut read 10.4 to 17 mV of output CM at four of these crossings (sf
-at both ends, fs hot, ss at 1.98 V hot), and `lb_cm` failed at ss, 1.98 V, 85 C, where its
-1 kHz sweep start read -45.9 deg.
+The held error is `sh.gain_err_pct`, the output CM columns are `ol.vocm_err_mv` (range ends
+only) and `startup.vocm_err_mv`, the tail's Vsd is from `ol` and the top plates' floor from
+`sh`. Every row that these benches feed is met at every crossing but the two output CM range
+rows at sf_lv_cold (6.28 and 6.01 mV against 4 mV), which is the corner sf_cold of
+`signoff/ota_skew.toml` and stands on `signoff/pending` (operating ranges, above). The
+stretch gain of 72 dB, which is only asked at typical, is missed at most of them (68.9 dB
+worst, at fs_lv_hot with the pair at its lowest). The lowest pm_cm is 56.4 deg at ff_lv_hot,
+the tail keeps at least 144 mV of Vsd and the top plates at least 85 mV (ss_hv_hot).
+
+At the nominal levels alone, the previous table (before the operating ranges) read pm_cm
+61.0 deg and settling 161.6 ns at their worst crossings, and the output CM 3.13 mV at
+sf_lv_cold. Before the repairs of the reset, the output CM and the unit copies, the first cut
+read 10.4 to 17 mV of output CM at four of these crossings (sf at both ends, fs hot, ss at
+1.98 V hot), and `lb_cm` failed at ss, 1.98 V, 85 C, where its 1 kHz sweep start read
+-45.9 deg.
 
 ## Behaviour worth knowing
 
