@@ -143,7 +143,7 @@ switches and capacitors. "Extracted" in the tables means this netlist. The bench
 | skew run | `signoff run signoff/ota_skew.toml` | the range rows at sf_cold and fs_hot_lowv | about 3 min on eight cores |
 | block runs | `signoff run signoff/BLOCK.toml` for `ota_core`, `ota_stage2`, `ota_cmfb`, `ota_bias` | DRC, LVS and extraction of the block, its one row at the five corners | about 10 s each |
 | crossings run | `make crossings` | `ol`, `lb_dm`, `lb_cm`, `sh` and `startup` at fourteen crossings, with the range rows' combinations, in `build/crossings` | 22 min on eight cores |
-| datasheet runs | `make datasheet` | the runs behind the plots, in `build/datasheet` | DATASHEET_TIME |
+| datasheet runs | `make datasheet` | the runs behind the plots, in `build/datasheet`, with the range rows' combinations of the same benches | 11.5 min |
 
 ## Results
 
