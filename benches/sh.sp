@@ -92,12 +92,11 @@ let vo1 = v(xdut.o1p) - v(xdut.o1n)
 * o1 difference at the end of each phi1, 1 ns before phi1e opens the top plates
 * The instants come from phi1e itself. A failed measure keeps its old value, so each fall
 * must come later than the one before, or the run stops on an undefined vector.
-let half = vecmax(v(ph1e)) / 2
 let o1_reset_mv = 0
 let opened_before = 0
 let fall = 1
 while fall <= 10
-  meas tran phi1e_opens when v(ph1e)=$&half fall=$&fall
+  meas tran phi1e_opens when v(ph1e)=$&ph1e_half fall=$&fall
   if phi1e_opens <= opened_before
     echo "sh: phi1e fall $&fall not found"
     let o1_reset_mv = phi1e_fall_missing
