@@ -10,13 +10,15 @@ abate-skew flip-around S/H: 0.8 V differential steps of both signs, and half sca
 Xdut vdd 0 ibias vocm vcmi inp inn outp outn ph1 ota
 Xsh vddd 0 vip vin vcmi ph1 ph1b ph1e ph2 ph2b inp inn outp outn sh_network
 
-* inputs: the input signal's CM +- half the step
+* inputs: the input signal's CM +- half the step, changed in the middle of each hold phase
 * The signal's CM is tied to vcmi, vocm + dvin - (vcmi - vcmi_typ), so that the range rows'
-* vcmi ends also move the input CM by 50 mV the way that moves the pair's hold-phase CM with them., changed in the middle of each hold phase
-* +0.8, -0.8, then +0.8, -0.8, +0.4 and -0.4 each after a zero sample, so that half and
+* vcmi ends also move the input CM by 50 mV, the way that moves the pair's hold-phase CM with
+* them.
+* +0.8, -0.8, then +0.8, -0.8, 0.4 and -0.4 each after a zero sample, so that half and
 * full scale are compared after the same previous sample
-Vip vip_src 0 PWL(0 {vocm+dvin-vcmi+vcmi_typ+0.4} 404n {vocm+dvin-vcmi+vcmi_typ+0.4} 404.5n {vocm+dvin-vcmi+vcmi_typ-0.4} 1008n {vocm+dvin-vcmi+vcmi_typ-0.4} 1008.5n {vocm+dvin-vcmi+vcmi_typ} 1612n {vocm+dvin-vcmi+vcmi_typ} 1612.5n {vocm+dvin-vcmi+vcmi_typ+0.4} 2216n {vocm+dvin-vcmi+vcmi_typ+0.4} 2216.5n {vocm+dvin-vcmi+vcmi_typ} 2820n {vocm+dvin-vcmi+vcmi_typ} 2820.5n {vocm+dvin-vcmi+vcmi_typ-0.4} 3424n {vocm+dvin-vcmi+vcmi_typ-0.4} 3424.5n {vocm+dvin-vcmi+vcmi_typ} 4028n {vocm+dvin-vcmi+vcmi_typ} 4028.5n {vocm+dvin-vcmi+vcmi_typ+0.2} 4632n {vocm+dvin-vcmi+vcmi_typ+0.2} 4632.5n {vocm+dvin-vcmi+vcmi_typ} 5236n {vocm+dvin-vcmi+vcmi_typ} 5236.5n {vocm+dvin-vcmi+vcmi_typ-0.2})
-Vin vin_src 0 PWL(0 {vocm+dvin-vcmi+vcmi_typ-0.4} 404n {vocm+dvin-vcmi+vcmi_typ-0.4} 404.5n {vocm+dvin-vcmi+vcmi_typ+0.4} 1008n {vocm+dvin-vcmi+vcmi_typ+0.4} 1008.5n {vocm+dvin-vcmi+vcmi_typ} 1612n {vocm+dvin-vcmi+vcmi_typ} 1612.5n {vocm+dvin-vcmi+vcmi_typ-0.4} 2216n {vocm+dvin-vcmi+vcmi_typ-0.4} 2216.5n {vocm+dvin-vcmi+vcmi_typ} 2820n {vocm+dvin-vcmi+vcmi_typ} 2820.5n {vocm+dvin-vcmi+vcmi_typ+0.4} 3424n {vocm+dvin-vcmi+vcmi_typ+0.4} 3424.5n {vocm+dvin-vcmi+vcmi_typ} 4028n {vocm+dvin-vcmi+vcmi_typ} 4028.5n {vocm+dvin-vcmi+vcmi_typ-0.2} 4632n {vocm+dvin-vcmi+vcmi_typ-0.2} 4632.5n {vocm+dvin-vcmi+vcmi_typ} 5236n {vocm+dvin-vcmi+vcmi_typ} 5236.5n {vocm+dvin-vcmi+vcmi_typ+0.2})
+Vcm_in cm_in 0 {vocm + dvin - vcmi + vcmi_typ}
+Vip vip_src cm_in PWL(0 0.4 404n 0.4 404.5n -0.4 1008n -0.4 1008.5n 0 1612n 0 1612.5n 0.4 2216n 0.4 2216.5n 0 2820n 0 2820.5n -0.4 3424n -0.4 3424.5n 0 4028n 0 4028.5n 0.2 4632n 0.2 4632.5n 0 5236n 0 5236.5n -0.2)
+Vin vin_src cm_in PWL(0 -0.4 404n -0.4 404.5n 0.4 1008n 0.4 1008.5n 0 1612n 0 1612.5n -0.4 2216n -0.4 2216.5n 0 2820n 0 2820.5n 0.4 3424n 0.4 3424.5n 0 4028n 0 4028.5n -0.2 4632n -0.2 4632.5n 0 5236n 0 5236.5n 0.2)
 Rip vip_src vip 100
 Rin vin_src vin 100
 
