@@ -22,6 +22,7 @@ DECK = """abate-skew input offset at vcmi, threshold gradient {label}
 .include {root}/cells/ota.spice
 .include {root}/benches/lib/supplies.spice
 .include {root}/benches/lib/ol_fixture.spice
+.include {root}/benches/lib/chop_low.spice
 
 .control
 set num_threads=1

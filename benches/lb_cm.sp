@@ -2,16 +2,18 @@ abate-skew common-mode loop in hold, broken at o1 by double injection in common 
 .include cells/ota.spice
 * the blocks, which a configuration that lists them replaces with its own
 .include cells/ota_bias.spice
+.include cells/ota_chop.spice
 .include cells/ota_core.spice
 .include cells/ota_stage2.spice
 .include cells/ota_cmfb.spice
 .include benches/lib/sh_switches.spice
 .include benches/lib/sh_network.spice
+.include benches/lib/chop_low.spice
 .include benches/lib/supplies.spice
 .include benches/lib/hold_loop.spice
 
 * the network's outputs are the OTA's own here
-Xdut vdd vdd 0 ibias vocm vcmi inp inn loadp loadn o1p o1n o1p_s2 o1n_s2 rst ota_split
+Xdut vdd vdd 0 ibias vocm vcmi inp inn loadp loadn o1p o1n o1p_s2 o1n_s2 rst chop ota_split
 
 * o1 equaliser off, as in hold
 Vrst rst_src 0 0

@@ -2,15 +2,17 @@ abate-skew differential loop in hold, broken at the outputs by double injection
 .include cells/ota.spice
 * the blocks, which a configuration that lists them replaces with its own
 .include cells/ota_bias.spice
+.include cells/ota_chop.spice
 .include cells/ota_core.spice
 .include cells/ota_stage2.spice
 .include cells/ota_cmfb.spice
 .include benches/lib/sh_switches.spice
 .include benches/lib/sh_network.spice
+.include benches/lib/chop_low.spice
 .include benches/lib/supplies.spice
 .include benches/lib/hold_loop.spice
 
-Xdut vdd 0 ibias vocm vcmi inp inn outp outn rst ota
+Xdut vdd 0 ibias vocm vcmi inp inn outp outn rst chop ota
 
 * o1 equaliser off, as in hold
 Vrst rst_src 0 0

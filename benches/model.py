@@ -27,11 +27,12 @@ DECK = """abate-skew flip-around S/H, {label}
 .include {cells}
 .include {root}/benches/lib/sh_switches.spice
 .include {root}/benches/lib/sh_network.spice
+.include {root}/benches/lib/chop_low.spice
 .include {root}/benches/lib/supplies.spice
 .include {root}/benches/lib/sh_clocks.spice
 .option reltol=1e-4
 
-Xdut vdd 0 ibias vocm vcmi inp inn outp outn ph1 {dut}
+Xdut vdd 0 ibias vocm vcmi inp inn outp outn ph1 chop {dut}
 Xsh vddd 0 vip vin vcmi ph1 ph1b ph1e ph2 ph2b inp inn outp outn sh_network
 
 * +0.8 V sampled in the first phi1, -0.8 V in the second
@@ -77,7 +78,7 @@ def run_sh(folder, name, label, header, includes, dut):
     text = DECK.format(label=label, header=header, includes=includes, cells=kit_cells(),
                        root=ROOT, dut=dut, data=data)
     run_deck(folder, name, text, outputs=[data], timeout=TIMEOUT_S)
-    time, value, clock = read_trace(folder / data)
+    time, value, clock, _ = read_trace(folder / data)
     _, steps = measure(time, value, clock, TARGETS, FULL_V, BAND_V, WINDOW_S, GUARD_S)
     return {step.target: step.settling * 1e9 for step in steps}
 

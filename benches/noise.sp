@@ -2,6 +2,7 @@ abate-skew input-referred differential noise, estimated from .noise
 .include cells/ota.spice
 .include benches/lib/supplies.spice
 .include benches/lib/ol_fixture.spice
+.include benches/lib/chop_low.spice
 
 .control
 op

@@ -2,10 +2,12 @@ abate-skew open-loop differential gain and input offset at vcmi
 .include cells/ota.spice
 * the other blocks, which a configuration that lists them replaces with its own
 .include cells/ota_bias.spice
+.include cells/ota_chop.spice
 .include cells/ota_stage2.spice
 .include cells/ota_cmfb.spice
 .include benches/lib/supplies.spice
 .include benches/lib/ol_fixture.spice
+.include benches/lib/chop_low.spice
 
 .control
 op

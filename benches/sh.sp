@@ -2,12 +2,13 @@ abate-skew flip-around S/H: 0.8 V differential steps of both signs, and half sca
 .include cells/ota.spice
 .include benches/lib/sh_switches.spice
 .include benches/lib/sh_network.spice
+.include benches/lib/chop_low.spice
 .include benches/lib/supplies.spice
 .include benches/lib/sh_clocks.spice
 .option reltol=1e-4
 
 * the o1 equaliser opens with phi1, after phi1e
-Xdut vdd 0 ibias vocm vcmi inp inn outp outn ph1 ota
+Xdut vdd 0 ibias vocm vcmi inp inn outp outn ph1 chop ota
 Xsh vddd 0 vip vin vcmi ph1 ph1b ph1e ph2 ph2b inp inn outp outn sh_network
 
 * inputs: the input signal's CM +- half the step, changed in the middle of each hold phase

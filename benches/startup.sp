@@ -2,6 +2,7 @@ abate-skew power-up in hold with the clocks running and zero input
 .include cells/ota.spice
 .include benches/lib/sh_switches.spice
 .include benches/lib/sh_network.spice
+.include benches/lib/chop_low.spice
 .param vcmi_typ=0.52 vcmi=0.52 vocm=0.9 dvin=0 ib=10u
 
 * supply, bias current and references ramp together in 1 us from zero, capacitors discharged
@@ -19,7 +20,7 @@ Vin vin_src 0 PWL(0 0 1u {vocm + dvin - vcmi + vcmi_typ})
 Rin vin_src vin 100
 
 * the o1 equaliser opens with phi1, after phi1e
-Xdut vdd 0 ibias vocm vcmi inp inn outp outn ph1 ota
+Xdut vdd 0 ibias vocm vcmi inp inn outp outn ph1 chop ota
 Xsh vddd 0 vin vin vcmi ph1 ph1b ph1e ph2 ph2b inp inn outp outn sh_network
 
 * clocks from phi2 (hold) at t = 0; 10 us falls late in a hold phase

@@ -176,7 +176,7 @@ def sh_steps(folder):
     """The full-scale hold phases of an sh run: time, error against the final value, settling."""
     require_extracted(folder)
     targets = read_targets(folder)
-    time_s, value, clock = settle.read_trace(folder / "sh.dat")
+    time_s, value, clock, _ = settle.read_trace(folder / "sh.dat")
     figures, results = settle.measure(time_s, value, clock, targets, FULL_SCALE, BAND, WINDOW, GUARD)
     printed = read_printed(folder / "post.log", ["settle_ns"])["settle_ns"]
     if abs(figures["settle_ns"] - printed) > PRINTED_SETTLE_TOLERANCE_NS:

@@ -51,11 +51,12 @@ PREAMBLE = """abate-skew model fit: {title}
 .include {netlist}
 .include {root}/cells/ota.spice
 .include {root}/benches/lib/supplies.spice
+.include {root}/benches/lib/chop_low.spice
 """
 
 FIXTURE = """
 * the open loop's operating point without its 2 pF loads
-Xdut vdd vdd_core 0 ibias vocm vcmi inp inn outp outn o1p o1n o1p o1n rst ota_split
+Xdut vdd vdd_core 0 ibias vocm vcmi inp inn outp outn o1p o1n o1p o1n rst chop ota_split
 Vcore vdd vdd_core 0
 
 * o1 equaliser, asserted by raising rst_on to 1
@@ -534,8 +535,8 @@ def write_model(params, path, corner):
     lines = [f"* ota_va parameters at {corner}, fitted by model/fit.py from block runs",
              ".model ota_fit ota_va " + " ".join(cards[:6])]
     lines += ["+ " + " ".join(cards[start:start + 6]) for start in range(6, len(cards), 6)]
-    lines += [".subckt ota_model vdd vss ibias vocm vcmi inp inn outp outn rst",
-              "Nota vdd vss ibias vocm vcmi inp inn outp outn rst ota_fit",
+    lines += [".subckt ota_model vdd vss ibias vocm vcmi inp inn outp outn rst chop",
+              "Nota vdd vss ibias vocm vcmi inp inn outp outn rst chop ota_fit",
               ".ends ota_model", ""]
     Path(path).write_text("\n".join(lines))
 

@@ -1,11 +1,12 @@
 // Behavioural model of the abate-skew OTA: two poles, the Miller zero, tanh slew, offset, input
-// capacitance, the o1 equaliser and a first-order CM loop, fitted per corner by model/fit.py.
+// capacitance, the o1 equaliser, the chopper's offset sign and a first-order CM loop, fitted per
+// corner by model/fit.py.
 
 `include "disciplines.vams"
 
-module ota_va(vdd, vss, ibias, vocm, vcmi, inp, inn, outp, outn, rst);
-    inout vdd, vss, ibias, vocm, vcmi, inp, inn, outp, outn, rst;
-    electrical vdd, vss, ibias, vocm, vcmi, inp, inn, outp, outn, rst;
+module ota_va(vdd, vss, ibias, vocm, vcmi, inp, inn, outp, outn, rst, chop);
+    inout vdd, vss, ibias, vocm, vcmi, inp, inn, outp, outn, rst, chop;
+    electrical vdd, vss, ibias, vocm, vcmi, inp, inn, outp, outn, rst, chop;
     electrical o1p, o1n, millerp, millern, tail;
 
     parameter real vos = 0 from (-inf:inf);
@@ -27,12 +28,15 @@ module ota_va(vdd, vss, ibias, vocm, vcmi, inp, inn, outp, outn, rst);
 
     // The equaliser turns on over about this much of V(rst), in place of a switching event.
     localparam real vrst_width = 0.05;
+    localparam real vchop_width = 0.05;
 
-    real vid, i1, vo1dm, vo1cm, vcm_error, grst;
+    real vid, i1, vo1dm, vo1cm, vcm_error, grst, chop_sign;
 
     analog begin
         // first stage, limited to i1max by the tail
-        vid = V(inp, inn) + vos;
+        // The chopper crosses the signal twice and keeps its sign, so only the offset follows chop.
+        chop_sign = -tanh((V(chop, vss) - V(vdd, vss) / 2) / vchop_width);
+        vid = V(inp, inn) + vos * chop_sign;
         i1 = i1max * tanh(gm1 * vid / (2 * i1max));
 
         // common-mode error of the output

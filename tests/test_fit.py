@@ -254,8 +254,8 @@ def test_model_card_holds_every_parameter(tmp_path):
     lines = text.splitlines()
     assert lines[0] == "* ota_va parameters at ss_cold, fitted by model/fit.py from block runs"
     assert lines[1].startswith(".model ota_fit ota_va ")
-    assert ".subckt ota_model vdd vss ibias vocm vcmi inp inn outp outn rst" in lines
-    assert "Nota vdd vss ibias vocm vcmi inp inn outp outn rst ota_fit" in lines
+    assert ".subckt ota_model vdd vss ibias vocm vcmi inp inn outp outn rst chop" in lines
+    assert "Nota vdd vss ibias vocm vcmi inp inn outp outn rst chop ota_fit" in lines
     for name, value in params.items():
         card = [word for word in text.split() if word.startswith(f"{name}=")]
         assert len(card) == 1

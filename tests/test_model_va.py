@@ -24,8 +24,8 @@ def card(parameters):
     values = " ".join(f"{name}={value:.9g}" for name, value in parameters.items())
     return ("* ota_va parameters for the model tests\n"
             f".model ota_fit ota_va {values}\n"
-            ".subckt ota_model vdd vss ibias vocm vcmi inp inn outp outn rst\n"
-            "Nota vdd vss ibias vocm vcmi inp inn outp outn rst ota_fit\n"
+            ".subckt ota_model vdd vss ibias vocm vcmi inp inn outp outn rst chop\n"
+            "Nota vdd vss ibias vocm vcmi inp inn outp outn rst chop ota_fit\n"
             ".ends ota_model\n")
 
 
@@ -102,6 +102,22 @@ def test_offset_through_the_servo(simulate, vos):
     found, _ = simulate("model_offset.sp", needed=["offset_mv", "out_diff"], vos=vos)
     assert found["offset_mv"] == pytest.approx(1000 * vos, rel=0.002)
     assert abs(found["out_diff"]) < 1e-6
+
+
+@pytest.mark.parametrize("vos", [1.3e-3, -0.7e-3])
+def test_offset_sign_follows_chop(simulate, vos):
+    needed = ["offset_low_mv", "offset_half_mv", "offset_above_mv", "offset_high_mv", "i_chop",
+              "offset_high_low_supply_mv"]
+    found, _ = simulate("model_chop.sp", needed=needed, vos=vos)
+    assert found["offset_low_mv"] == pytest.approx(1000 * vos, rel=0.002)
+    assert found["offset_high_mv"] == pytest.approx(-1000 * vos, rel=0.002)
+    assert abs(found["offset_half_mv"]) < 1e-3 * abs(1000 * vos)
+
+    # 50 mV above V(vdd)/2 is one width into the tanh
+    assert found["offset_above_mv"] == pytest.approx(-1000 * vos * math.tanh(1), rel=0.002)
+    assert found["offset_high_low_supply_mv"] == pytest.approx(-1000 * vos * math.tanh(2.8),
+                                                               rel=0.002)
+    assert abs(found["i_chop"]) < 1e-15
 
 
 def crossing(time, value, level):

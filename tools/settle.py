@@ -10,7 +10,7 @@ import numpy as np
 from wrdata import DataError, read_columns
 
 
-Step = namedtuple("Step", "target previous settling final error")
+Step = namedtuple("Step", "target previous settling final error state", defaults=[None])
 
 # full-scale step, 0.05 % band, final-value window and end guard of the S/H benches
 FULL_V = 0.8
@@ -23,12 +23,12 @@ class SettleError(Exception):
     pass
 
 
-def read_trace(path):
-    """Rows of wrdata output for two real vectors: t vdiff t phi2."""
-    data = read_columns(path, 4, 100)
+def read_trace(path, chop=False):
+    """Rows of wrdata output: t vdiff t phi2, then t chop for a chopped bench."""
+    data = read_columns(path, 6 if chop else 4, 100)
     if np.any(np.diff(data[:, 0]) < 0):
         raise SettleError(f"{path}: time is not increasing")
-    return data[:, 0], data[:, 1], data[:, 3]
+    return data[:, 0], data[:, 1], data[:, 3], data[:, 5] if chop else None
 
 
 def crossings(time, signal, level, rising):
@@ -79,20 +79,51 @@ def settle(time, value, start, end, band, window):
     return exit_time - start, final
 
 
-def measure(time, value, clock, targets, full, band, window, guard):
+def chop_state(time, chop, start, end, high):
+    """Chop level through a hold phase, which must sit at one rail from start to end."""
+    inside = (time >= start) & (time <= end)
+    low_share, high_share = chop[inside].min() / high, chop[inside].max() / high
+    if high_share < 0.1:
+        return 0
+    if low_share > 0.9:
+        return 1
+    raise SettleError(f"chop is not steady at a rail through the hold at {start * 1e9:.1f} ns "
+                      f"({low_share * high:.3f} to {high_share * high:.3f} V)")
+
+
+def chop_figures(results):
+    """Held output of each sign in each chop state (worse error where one repeats)."""
+    held = {}
+    for row in results:
+        key = ("pos" if row.target > 0 else "neg", row.state)
+        if key not in held or abs(row.error) > abs(held[key].error):
+            held[key] = row
+    figures = {}
+    for sign in ("pos", "neg"):
+        for state in (0, 1):
+            if (sign, state) not in held:
+                raise SettleError(f"no full-scale {sign} step with chop {state}")
+            figures[f"held_{sign}_chop{state}_mv"] = held[sign, state].final * 1e3
+    return figures
+
+
+def measure(time, value, clock, targets, full, band, window, guard, chop=None):
     # The switches' complement clock moves one buffer delay before the hold clock's own
     # falling edge, so the phase is read up to a guard time before that edge.
     phases = [(start, end - guard) for start, end in hold_phases(time, clock)]
     if len(phases) != len(targets):
         raise SettleError(f"{len(phases)} hold phases in the trace, {len(targets)} targets given")
     results = []
+    states = []
     previous = None
     for (start, end), target in zip(phases, targets):
         # a zero target is a rest phase: the next step starts from a zero sample
+        state = None if chop is None else chop_state(time, chop, start, end, clock.max())
+        states.append(state)
         if target != 0:
             settling, final = settle(time, value, start, end, band, window)
             error = (final - target) / abs(target) * 100.0
-            results.append(Step(target, previous, settling, final, error))
+            results.append(Step(target, previous, settling, final, error, state))
         previous = target
     full_rows = [r for r in results if abs(abs(r.target) - full) < 1e-9]
     half_rows = [r for r in results if abs(abs(r.target) - full) >= 1e-9]
@@ -116,6 +147,9 @@ def measure(time, value, clock, targets, full, band, window, guard):
                                   f"after the same sample as it")
             spread.extend(abs(r.error - half.error) for r in same)
         figures["gain_err_spread_pct"] = max(spread)
+    if chop is not None:
+        figures.update(chop_figures(full_rows))
+        figures.update((f"chop_hold{number}", state) for number, state in enumerate(states, 1))
     memory = [abs(a.error - b.error) for a, b in combinations(results, 2)
               if a.target == b.target and a.previous is not None and b.previous is not None
               and a.previous != b.previous]
@@ -135,18 +169,22 @@ def main(argv=None):
                         help="end of the phase over which the final value is averaged (s)")
     parser.add_argument("--guard", type=float, default=GUARD_S,
                         help="time before the hold clock's falling mid-edge where the phase ends (s)")
+    parser.add_argument("--chop", action="store_true",
+                        help="the file has the chop level as a third vector: print the held "
+                             "output of each sign in each chop state")
     args = parser.parse_args(argv)
     try:
         targets = [float(x) for x in args.targets.split(",")]
-        time, value, clock = read_trace(args.data)
+        time, value, clock, chop = read_trace(args.data, args.chop)
         figures, results = measure(time, value, clock, targets, args.full, args.band,
-                                   args.window, args.guard)
+                                   args.window, args.guard, chop)
     except (OSError, ValueError, DataError, SettleError) as error:
         print(f"settle: {error}", file=sys.stderr)
         return 1
     for step in results:
         after = "the start" if step.previous is None else f"a {step.previous:+.1f} V sample"
-        print(f"# step {step.target:+.3f} V after {after}: settles in "
+        state = "" if step.state is None else f" with chop {step.state}"
+        print(f"# step {step.target:+.3f} V after {after}{state}: settles in "
               f"{step.settling * 1e9:.1f} ns to {step.final:+.6f} V ({step.error:+.4f} %)")
     for name, number in figures.items():
         print(f"{name} = {number:.5g}")

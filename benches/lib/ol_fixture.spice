@@ -1,7 +1,7 @@
 * open loop at the pair's hold-phase common mode, with a bench DC servo that nulls the
 * differential output
 * The core is fed through its own supply pin, whose current is the tail's.
-Xdut vdd vdd_core 0 ibias vocm vcmi inp inn outp outn o1p o1n o1p o1n rst ota_split
+Xdut vdd vdd_core 0 ibias vocm vcmi inp inn outp outn o1p o1n o1p o1n rst chop ota_split
 Vcore vdd vdd_core 0
 
 * o1 equaliser off

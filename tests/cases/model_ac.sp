@@ -6,13 +6,14 @@ Ibias 0 ibias 10u
 Vocm vocm 0 0.9
 Vcmi vcmi 0 0.6
 Vrst rst 0 0
+Vchop chop 0 0
 
 Vp inp 0 dc 0.6 ac 0.5
 Vn inn 0 dc 0.6 ac 0.5 180
 Clp outp 0 0.5p
 Cln outn 0 0.5p
 
-Xdut vdd 0 ibias vocm vcmi inp inn outp outn rst ota_model
+Xdut vdd 0 ibias vocm vcmi inp inn outp outn rst chop ota_model
 
 .control
 pre_osdi ota.osdi

@@ -6,6 +6,7 @@ Ibias 0 ibias 10u
 Vocm vocm 0 0.9
 Vcmi vcmi 0 0.6
 Vrst rst 0 0
+Vchop chop 0 0
 
 Vp inp 0 0.6
 Vn inn 0 0.6
@@ -20,7 +21,7 @@ Ikickn 0 outn pulse(0 20u 50n 0.5n 0.5n 5n)
 Iloadp 0 outp dc 0
 Iloadn 0 outn dc 0
 
-Xdut vdd 0 ibias vocm vcmi inp inn outp outn rst ota_model
+Xdut vdd 0 ibias vocm vcmi inp inn outp outn rst chop ota_model
 
 .control
 pre_osdi ota.osdi

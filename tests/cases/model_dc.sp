@@ -5,6 +5,7 @@ Vdd vdd 0 1.8
 Ibias 0 ibias 10u
 Vocm vocm 0 0.9
 Vrst rst 0 0
+Vchop chop 0 0
 
 * inputs at vcmi +- vd/2, each through a 0 V source that reads its current
 Vcmi vcmi 0 0.6
@@ -14,7 +15,7 @@ En inn_src vcmi vd 0 -0.5
 Vip inp_src inp 0
 Vin inn_src inn 0
 
-Xdut vdd 0 ibias vocm vcmi inp inn outp outn rst ota_model
+Xdut vdd 0 ibias vocm vcmi inp inn outp outn rst chop ota_model
 
 .control
 pre_osdi ota.osdi

@@ -5,6 +5,7 @@ Vdd vdd 0 1.8
 Ibias 0 ibias 10u
 Vocm vocm 0 0.9
 Vrst rst 0 0
+Vchop chop 0 0
 Vcmi vcmi 0 0.6
 
 * inputs: vcmi +- half the servo correction, through 100 ohm
@@ -18,7 +19,7 @@ Gservo servo 0 outp outn 1
 Rservo servo 0 1meg
 Cservo servo 0 1e6
 
-Xdut vdd 0 ibias vocm vcmi inp inn outp outn rst ota_model
+Xdut vdd 0 ibias vocm vcmi inp inn outp outn rst chop ota_model
 
 .control
 pre_osdi ota.osdi

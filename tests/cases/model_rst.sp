@@ -5,13 +5,14 @@ Vdd vdd 0 1.8
 Ibias 0 ibias 10u
 Vocm vocm 0 0.9
 Vrst rst 0 0
+Vchop chop 0 0
 
 Vcmi vcmi 0 0.6
 Vd vd 0 20u
 Ep inp vcmi vd 0 0.5
 En inn vcmi vd 0 -0.5
 
-Xdut vdd 0 ibias vocm vcmi inp inn outp outn rst ota_model
+Xdut vdd 0 ibias vocm vcmi inp inn outp outn rst chop ota_model
 
 .control
 pre_osdi ota.osdi

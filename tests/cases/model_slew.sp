@@ -5,6 +5,7 @@ Vdd vdd 0 1.8
 Ibias 0 ibias 10u
 Vocm vocm 0 0.9
 Vrst rst 0 0
+Vchop chop 0 0
 Vcmi vcmi 0 0.6
 
 * source difference -1.6 V, +1.6 V at 20 ns, back at 220 ns, 1 ns edges
@@ -25,7 +26,7 @@ Rfn outn inp 100meg
 Clp outp 0 2p
 Cln outn 0 2p
 
-Xdut vdd 0 ibias vocm vcmi inp inn outp outn rst ota_model
+Xdut vdd 0 ibias vocm vcmi inp inn outp outn rst chop ota_model
 
 .control
 pre_osdi ota.osdi
