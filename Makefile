@@ -1,5 +1,7 @@
 SIGNOFF ?= signoff
 PDK_ROOT ?= /opt/pdk
+# OpenROAD-flow-scripts, for the chop controller's flow
+export FLOW_HOME ?= /opt/orfs/flow
 MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 PYTHON_EXE ?= /opt/eda/bin/python3
 OPENVAF ?= openvaf
@@ -10,7 +12,7 @@ export PATH := $(CURDIR)/build/venv/bin:$(PATH)
 PLOT_PYTHON ?= python3
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all deps sim check test signoff layout layout-png model datasheet icmr ron crossings clean
+.PHONY: all deps sim check test signoff layout layout-png model logic-netlist chop-record datasheet icmr ron crossings logic flow clean
 
 all: check
 
@@ -18,7 +20,7 @@ deps:
 	@bash tools/install_deps.sh
 
 # the main job: the S/H at the typical corner
-sim: deps layout model
+sim: deps layout model logic-netlist
 	$(SIGNOFF) sim signoff/ota.toml sh --corner tt
 
 # what CI runs
@@ -27,7 +29,7 @@ check: test signoff
 test: deps
 	python3 -m pytest -q tests
 
-signoff: deps layout model
+signoff: deps layout model logic-netlist
 	@set -e; for config in $(CONFIGS); do \
 		echo "== signoff run $$config"; \
 		$(SIGNOFF) run $$config; \
@@ -56,6 +58,28 @@ model:
 	mkdir -p build/model
 	$(OPENVAF) model/ota.va -o build/model/ota.osdi
 
+# the chop controller on the kit's standard cells, for the transistor-level benches
+CELL_KIT := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd
+logic-netlist: build/logic/chop_control.spice
+
+build/logic/chop_control.spice: logic/chop_control.sv tools/synth_cells.tcl tools/cells_spice.py
+	mkdir -p build/logic
+	LIBERTY=$(CELL_KIT)/lib/sky130_fd_sc_hd__tt_025C_1v80.lib RTL=logic/chop_control.sv \
+		TOP=chop_control JSON=build/logic/chop_control.json \
+		yosys -q -l build/logic/synth.log -c tools/synth_cells.tcl
+	python3 tools/cells_spice.py build/logic/chop_control.json $(CELL_KIT)/spice/sky130_fd_sc_hd.spice \
+		--top chop_control --ports clk,rst_n,sample,mode0,mode1,chop,chop_state -o $@
+
+# the chopped S/H over a long record, outside CI: the model fitted at tt, the controller in
+# Icarus and seeded first-stage noise sized from noise_chop
+chop-record: deps model
+	$(SIGNOFF) sim signoff/ota.toml model noise_chop --corner tt --samples 0 -j 2 --out build/chop_record/fit
+	$(PLOT_PYTHON) -c "import matplotlib" 2>/dev/null || \
+		$(PLOT_PYTHON) -m pip install --quiet --disable-pip-version-check matplotlib
+	$(PLOT_PYTHON) tools/chop_record.py --card build/chop_record/fit/spec/model/tt/ota_model.spice \
+		--spectrum build/chop_record/fit/spec/noise_chop/tt/noise_chop.dat --out build/chop_record \
+		--png doc/chop_record.png
+
 # the datasheet's plots, from loop, S/H and mismatch runs of their own in build/datasheet
 # matplotlib is not on the machine image, so it comes from PyPI on first use.
 datasheet: deps layout layout-png
@@ -78,6 +102,13 @@ CROSSINGS := ff_lv_cold,ff_lv_hot,ss_hv_cold,ss_hv_hot,sf_lv_cold,sf_lv_hot,sf_h
 crossings: deps layout
 	$(SIGNOFF) sim crossings/ota.toml ol lb_dm lb_cm sh startup --corner $(CROSSINGS) --samples 0 --out build/crossings
 	@echo "table: build/crossings/spec/table.md"
+
+# the chop controller: its testbench in build/logic_bench, the stock OpenROAD flow in build/flow
+logic:
+	bash logic/bench.sh
+
+flow:
+	python3 tools/flow.py --work build/flow
 
 clean:
 	rm -rf build

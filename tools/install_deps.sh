@@ -7,7 +7,7 @@ set -euo pipefail
 cd "$(dirname "$0")/.."
 
 missing=()
-for tool in ngspice signoff make magic openvaf; do
+for tool in ngspice signoff make magic openvaf yosys iverilog vvp openroad; do
     command -v "$tool" >/dev/null || missing+=("$tool")
 done
 if [ ${#missing[@]} -gt 0 ]; then
@@ -16,6 +16,10 @@ if [ ${#missing[@]} -gt 0 ]; then
 fi
 if [ ! -f "${PDK_ROOT:-/opt/pdk}/sky130A/libs.tech/combined/sky130.lib.spice" ]; then
     echo "install_deps: no SKY130 models under ${PDK_ROOT:-/opt/pdk}" >&2
+    exit 1
+fi
+if [ ! -f "${FLOW_HOME:-/opt/orfs/flow}/Makefile" ]; then
+    echo "install_deps: no OpenROAD-flow-scripts under ${FLOW_HOME:-/opt/orfs/flow}" >&2
     exit 1
 fi
 
