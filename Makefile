@@ -91,16 +91,16 @@ datasheet: deps layout layout-png
 icmr: deps layout
 	$(SIGNOFF) sim signoff/ota.toml icmr --corner ss_cold
 
-# S/H switch on-resistance at 1.62 V, ss, both temperatures
+# S/H and chopper switch on-resistance at 1.62 V, ss, both temperatures
 ron: deps layout
-	$(SIGNOFF) sim signoff/ota.toml ron --corner ss_cold
-	$(SIGNOFF) sim signoff/ota.toml ron --corner ss_hot
+	$(SIGNOFF) sim signoff/ota.toml ron ron_chop --corner ss_cold
+	$(SIGNOFF) sim signoff/ota.toml ron ron_chop --corner ss_hot
 
 # each block's shortest benches at the crossings of the ranges, outside CI, at the nominal levels
 # and at the range rows' combinations of the operating ranges' ends
 CROSSINGS := ff_lv_cold,ff_lv_hot,ss_hv_cold,ss_hv_hot,sf_lv_cold,sf_lv_hot,sf_hv_cold,sf_hv_hot,fs_lv_cold,fs_lv_hot,fs_hv_cold,fs_hv_hot,ss_rc_low,ff_rc_high
-crossings: deps layout
-	$(SIGNOFF) sim crossings/ota.toml ol lb_dm lb_cm sh startup --corner $(CROSSINGS) --samples 0 --out build/crossings
+crossings: deps layout logic-netlist
+	$(SIGNOFF) sim crossings/ota.toml ol lb_dm lb_cm sh startup ron_chop ol_chop sh_chop --corner $(CROSSINGS) --samples 0 --out build/crossings
 	@echo "table: build/crossings/spec/table.md"
 
 # the chop controller: its testbench in build/logic_bench, the stock OpenROAD flow in build/flow

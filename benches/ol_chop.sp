@@ -11,15 +11,16 @@ abate-skew input offset in both chop states, and what is left after de-chopping
 Vchop chop_src 0 0
 Rchop chop_src chop 100
 
-* servo clamp at about +-30 mV
+* servo clamp at about +-0.1 V
 * Without it the op can settle with the OTA saturated and the servo tens of volts away, which
-* happened with chop high on some ss_cold samples. The clamp leaks about 1 nA at the offsets
-* met, which the servo's 1 S makes a 1 nV output error.
+* happened with chop high on some ss_cold samples. The diodes' saturation current is held
+* constant over temperature, because the kit's default scaling made them conduct at 85 C and
+* the op then failed at every hot crossing.
 Dup servo clamp_up dclamp
 Ddown clamp_down servo dclamp
 Vup clamp_up 0 0.03
 Vdown clamp_down 0 -0.03
-.model dclamp d is=1e-9 n=0.1
+.model dclamp d is=1e-15 n=0.1 xti=0 eg=0.01
 
 .control
 * An op that fails falls back to a transient one, which the servo's 1e6 F leaves unsettled.

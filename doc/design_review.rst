@@ -8,14 +8,17 @@ simulated. Rows 14 to 22 come from the review of the built first cut (its netlis
 run's waveforms, runs at the crossings and 40 mismatch samples of ``startup``) and of the plan
 for the drawn core. Rows 23 to 30 come from the review of the drawn core and of the plans for
 the other blocks and the chopped mode, and rows 31 to 41 from the review of all four drawn
-blocks and of the plan for operating ranges. Each row is kept as the failing case, the fix,
+blocks and of the plan for operating ranges. Rows 42 to 47 are the findings on the chopped
+mode from the review of the drawn core (the third review's other finding on it, the bias
+block's start-up row, is row 30). Each row is kept as the failing case, the fix,
 and the run or test that covers it. "Whole run" means ``signoff run signoff/ota.toml``, which
 runs every bench at all five corners. Rows 1 to 13 were first covered on the schematic. The
 figures of rows 1 to 22 are from the whole run in which they were closed, with the drawn core
 extracted and the other blocks from their schematics. Those of rows 23 to 30 are from the
 whole run with all four blocks extracted as they were then, and those of rows 31 to 41 from
-the whole runs of ``signoff/ota.toml`` and ``signoff/ota_skew.toml`` with the blocks as they
-are now, whose figures for every row are in the README. Where a later row changed a fix, the
+the whole runs of ``signoff/ota.toml`` and ``signoff/ota_skew.toml`` before the chopper was
+added, and those of rows 38 and 42 to 47 from the whole runs with the chopper, whose figures
+for every row are in the README. Where a later row changed a fix, the
 earlier row says so.
 
 .. list-table::
@@ -362,10 +365,14 @@ earlier row says so.
      - The planned input chopper is sized at ``vcmi``, but passes the top plates' excursion
        (about 0.9 to 1.07 V in hold).
      - serious
-     - Belongs to the chopped mode, which is not built yet. ``sh`` prints top_min_mv and
-       top_max_mv at the range ends for its sizing.
-     - ``sh`` range runs (top plates between 108 and 1048 mV over the range ends at the seven
-       corners).
+     - Each input switch is a transmission gate of nfet_01v8_lvt 12/0.15 and pfet_01v8_lvt
+       32/0.35, sized over the top plates' whole excursion (136 to 983 mV in ``sh`` with the
+       chopper), since at ss_cold the nfet is nearly off above 0.8 V and the pfet barely on
+       below 0.9 V. The o1 switches are nfet_01v8_lvt 28/0.15, because o1 stays between 0.40
+       and 0.66 V.
+     - ``ron_chop`` at every corner, rows ``chop_ron_in`` (at most 1 kohm from 0 to 1.2 V:
+       0.90 kohm at ss_cold) and ``chop_ron_o1`` (at most 200 ohm from 0.3 to 0.75 V: 184 ohm
+       at ss_hot); ``sh_chop`` at every corner, row ``settle_chopped`` (154.2 ns at ss_hot).
    * - 39
      - pm_cm at least 55 deg at the nominal guards nothing: sf_cold had 61 deg at nominal and
        26 deg at ibias + 20 %.
@@ -390,3 +397,59 @@ earlier row says so.
      - minor
      - The kit notes are corrected. The flavour is still written as drawn.
      - None needed.
+   * - 42
+     - Forty transient mismatch samples of the chopped S/H would break CI's time: about 1000
+       standard-cell transistors beside the 406 of ``sh`` with a 50 MHz clock make a run of 6
+       to 9 minutes, and 45 runs on eight cores take 34 to 51 minutes.
+     - serious
+     - ``sh_chop`` runs at the five corners only, with five samples in 3 us. The residual
+       offset comes from ``ol_chop``, the open loop's operating point with ``chop`` low and
+       then high in one run, so that both states see the same mismatch draw.
+     - Row ``residual_offset`` (at most 0.1 mV, sigma of 40 samples at ss_cold): 8.2 uV.
+       ``sh_chop`` takes about 5 minutes a run, and the whole run's rows 924 s.
+   * - 43
+     - An asynchronous reset moves the chopper in hold: in alternate mode with ``chop`` high,
+       ``rst_n`` falling 100 ns into phi2 swaps both choppers with the loop closed, and a
+       sample with 6 mV of offset moves by 18.5 mV.
+     - moderate
+     - ``rst_n`` is a power-up reset or an abort, and the datasheet says that the ADC
+       discards the sample held across it. Its release passes a two-flop synchroniser, and
+       after it ``chop`` waits for a whole phi1. A mode change is taken only where ``sample``
+       rises, so it waits for the next phi1.
+     - ``logic`` (Icarus), which asserts resets in hold and in phi1, sweeps their release over
+       eight clk slots and changes the mode in and after the slot where ``sample`` rises:
+       0 failures in 77319 checks, 0 unknowns.
+   * - 44
+     - ``sample`` is not synchronous to clk in a chopped bench at the S/H's 604 ns period:
+       against a 20 ns clk its edge walks by 4 ns a period and lands on a clk edge, inside
+       the flops' setup window, at 3020 ns.
+     - moderate
+     - ``sh_chop`` has its own clocks, a 600 ns period at a 20 ns clk, with every phase edge
+       10 ns after a clk rising edge. The SDC launches ``sample`` from clk's falling edge with
+       an input delay of 2 ns at most.
+     - ``sh_chop`` at every corner (the chop level read at every hold is 0, 0, 1, 0, 1, as
+       the controller's sequence gives); the flow's setup slack on ``sample``, 0.88 ns at the
+       slow corner.
+   * - 45
+     - A flicker record through the model cannot show chopping: devices and OSDI models are
+       silent in transient, so a deck's noise source sits at the inputs, ahead of the chopper,
+       and pair averaging keeps all of its 1/f noise.
+     - moderate
+     - The record's deck multiplies its seeded flicker source by the chop sign, as the first
+       stage's own noise would be, and runs the controller itself in Icarus through d_cosim.
+     - ``make chop-record`` (outside CI): 5.38 uV rms in the band unchopped and 0.63 uV
+       chopped, against 4.15 and 0.68 uV estimated, at tt on the model.
+   * - 46
+     - The CMFB and power budgets disagreed: a 60 uA CMFB with all else kept gives 351 uA and
+       0.632 mW, over the 0.62 mW first planned.
+     - moderate
+     - Power budget 0.64 mW. The chopper draws no static current, so the chopped OTA keeps it.
+     - ``startup`` at tt (row ``power``): 0.632 mW with the chopper.
+   * - 47
+     - The flow's slack and violations would be checks of sign-off's block kind, which times
+       and checks routed logic.
+     - not adopted
+     - The logic gets no configuration of kind block. Its flow script is a command bench
+       that prints OpenROAD's own slack and violation figures as rows.
+     - The ``flow`` bench's rows ``routed``, ``setup_slow``, ``hold_slow``, ``setup_fast`` and
+       ``hold_fast``: 0 violations, slacks of 0.88, 0.26, 2.19 and 0.11 ns.

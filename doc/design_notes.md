@@ -2,7 +2,8 @@
 
 These notes explain abate-skew: why the pair is what it is, where the levels sit, how the core
 is drawn, and what went wrong on the way. Unless a figure names another run, it is from the
-whole run `signoff run signoff/ota.toml`, with all four blocks extracted from their layouts.
+whole run `signoff run signoff/ota.toml`, with all four blocks extracted from their layouts
+and the chopper `ota_chop` simulated as its schematic.
 
 ## Pair choice and input common mode
 
@@ -428,6 +429,158 @@ read 10.4 to 17 mV of output CM at four of these crossings (sf at both ends, fs 
   above one on its own, far below that of the CMFB. The `lb_cm` bench therefore breaks the CM
   loop at o1, where both paths pass, and not at vcmfb (see the design review).
 
+## Chopped mode
+
+The chopped mode takes the first stage's offset and flicker noise out of the ADC's low band.
+Two choppers in `ota_chop` swap the pair's inputs and the first stage's outputs together, so
+the signal passes with its sign while the first stage's own offset and noise are multiplied
+by the chop sign. The state may change only in phi1, while the top plates are tied to `vcmi`
+and o1 is equalised, so the switches' charge goes into the reset and no chopper moves in
+hold. The ADC converts one sample in each state and averages the pair, which cancels the
+offset and moves the flicker noise to half the sample rate, where the pair average has its
+zero. The small controller that sets the state (`logic/chop_control.sv`) is the IP's first
+logic.
+
+### The chopper
+
+The input switches pass the top plates' whole excursion in hold. `sh` reads 136 to 983 mV
+over the corners and the range ends, and at 1.62 V and -40 C an nfet_01v8_lvt gated at vdd is
+nearly off above 0.8 V while a pfet_01v8_lvt is barely on below 0.9 V. Each input switch is
+therefore a transmission gate of nfet_01v8_lvt 12/0.15 and pfet_01v8_lvt 32/0.35, sized for
+that gap. The first cut (4/0.15 with 8/0.35) read 2.97 kohm at 0.9 V at ss_cold. o1 stays
+between 0.40 and 0.66 V through the steps and the resets, where a pfet would have almost no
+Vsg, so each o1 switch is an nfet_01v8_lvt 28/0.15 alone. Two inverters make both gate
+phases from `chop`. The `ron_chop` bench sweeps the top plate from 0 to 1.2 V and o1 from 0.3
+to 0.75 V through one switch of each kind in both chop states, and rows `chop_ron_in` (at most
+1 kohm) and `chop_ron_o1` (at most 200 ohm) judge the worst.
+
+The price is capacitance on the pair's gates. The fitted input capacitance rose from 0.467 to
+0.577 pF a side at tt, which lowers the feedback factor in hold, and settling at ss_hot went
+from 146.0 to 154.2 ns. The switches add about 2 nV/rtHz of input noise in quadrature
+(24.2 nV/rtHz at 100 kHz at ss_hot, whole run). Gain, both phase margins and the output CM
+moved by less than 0.7 deg or 0.2 mV. With `chop` held high every loop reads the same as with it low
+(`lb_dm` 78.53 deg, `lb_cm` 61.33 deg, `ol` 72.339 dB at tt in both states), and the offset
+changes sign (three mismatch samples at tt: -0.478 and +0.473 mV, +0.517 and -0.521 mV,
++0.437 and -0.442 mV). These are runs of `signoff sim` with the four blocks extracted and the
+chopper as its schematic. The chopper is not drawn yet, so it carries 5 fF of estimated wire
+load on each of gp, gn, o1p_core and o1n_core.
+
+Two figures moved more than the rest. The linearity over the range ends at fs_hot_lowv rose
+from 0.018 to 0.040 % (ibias 8 uA, `vcmi` 0.57 V, `vocm` 0.85 V, whole run of
+`signoff/ota_skew.toml`), against 0.05 %. There the half-scale steps err by 0.105 % and the
+full-scale ones by 0.066 %, as if a fixed 0.3 mV of each step's sign were lost. We have not
+traced it. It stands as the row with the least margin in the chopped design. The chopper's
+devices also change the order of the kit's mismatch draws, so the fixed-seed samples are other
+parts than before: the offset sigma over 100 samples at ss_cold is 1.26 mV (1.11 mV before),
+and `vocm_mismatch` and `startup_mismatch` read 39 of 40 (40 before), which meets
+`startup_mismatch` exactly.
+
+### The controller
+
+A two-bit sample count and a 15-bit LFSR step at the first clk edge that sees `sample` high
+after it was low, and `chop` takes its next value at that same edge from the mode then
+applied: 0 (off), count[0] (0, 1, 0, 1), count[1] (0, 0, 1, 1) or the LFSR's feedback bit.
+`chop_state` takes `chop` at the first edge of each hold and keeps it until the next hold, so
+the ADC can read it at the end of its conversion. The LFSR has XNOR feedback on taps 15 and
+14, so its cleared state, all zeros, is a legal state and serves as the fixed seed (period
+32767). `rst_n` clears all 22 flops at once, and its release passes through a two-flop
+synchroniser whose first stage takes `rst_n` itself as D, so that synthesis needs no tie cell
+(the kit notes warn that conb_1 can break npc.2). After a reset `chop` waits for a whole phi1.
+
+The testbench (`logic/chop_control_tb.sv`, run by `logic/bench.sh` in Icarus) drives the
+controller with a reference model beside it and checks `chop`, `chop_state` and the rule
+that `chop` moves only in the first slot of phi1 at every clk. A real-valued model of the held
+output (the input plus a 6 mV offset with the chop sign) is de-chopped in pairs as the ADC
+would, and each pair must return its inputs' mean within 1 uV. The stimulus covers every mode,
+a power-up with `sample` and `mode` unknown, reset releases swept over eight clk slots before
+phi1 on both sides of an edge, mode changes in the slot where `sample` rises and one slot
+later, resets in hold, 300 disturbed periods and 200 periods of random rhythm (fixed seed).
+The reset test counts every X or Z on either output from the first reset on. Mutants of a
+one-flop synchroniser, other LFSR taps, a capture of `chop_state` at the start of phi1 and
+the planted fault itself all fail it.
+
+`tools/flow.py` runs the kit's stock OpenROAD flow on the controller (`logic/config.mk`,
+sky130hd, a 100 x 100 um die, `CORNERS = slow fast` with the kit's ss_100C_1v60 and
+ff_n40C_1v95 Liberty, setup and hold margins of 0.2 and 0.1 ns). The SDC
+(`logic/constraint.sdc`) times clk at 100 MHz with a 5 % derate, and launches `sample`,
+`mode` and `rst_n` from clk's falling edge (2 ns late at most), as the ADC's registers do.
+The post-tree script re-reads the SDC, so that the port delays count from the built tree, and
+repairs timing there. The slacks are then taken one corner at a time by OpenROAD on the routed
+database with the flow's own parasitics (`logic/corner_timing.tcl`), and the violations from
+the route's DRC report, whose count must agree with the route log. The flow's port buffers
+were delay cells (clkdlybuf4s15_1) at first, which cost the `sample` path 0.3 ns at the slow
+corner, so `BUFFER_PORTS_ARGS` names buf_2.
+
+The transistor-level bench needs the controller as kit cells. `tools/synth_cells.tcl`
+synthesises the same RTL with yosys onto sky130_fd_sc_hd at the tt Liberty (51 cells, 22 of
+them dfrtp_1), and `tools/cells_spice.py` writes the instance lines in the pin order of the
+kit's `.subckt` lines, not the Verilog's. The flow's own netlist differs in drive strengths
+(52 cells, with mux2_2 and mux2_4 in place of mux2_1) and the routed one adds buffers, but the
+logic is the same, and the standard cells are then simulated at each corner as transistors.
+
+### The chopped S/H
+
+`sh_chop` is the S/H with every block as transistors and the controller's netlist acting on
+vdd. The sample period is 600 ns against a 20 ns clk, so that the clock divides it, and every
+phase edge falls 10 ns after a clk rising edge. The controller runs in mode 01 from a reset
+released in the first phi1. The inputs are a zero sample, then +0.8 V (chop 0), -0.8 V (1),
+-0.8 V (0) and +0.8 V (1), so each sign is held in both states and each follows the other
+sign. `tools/settle.py --chop` reads the chop level at every hold, fails if it moves in a hold
+or if a sign is missing in a state, and prints the held outputs of each state besides the
+settling time and the held error. A run takes about 5 minutes.
+
+### Residual offset
+
+Forty transient samples of `sh_chop` would take CI past its time, so the residual offset
+comes from `ol_chop`: the open loop's operating point with `chop` low, then high, in one run,
+so that both states see the same mismatch draw, and their mean as the ADC would take it. On
+some ss_cold samples with chop high the operating point first settled with the OTA saturated
+and the servo at -98.9 V. `ol_chop` clamps the servo at about 30 mV and prints no figure
+unless both states null the output within 1 uV. The figure is a DC one, so it leaves out the
+switches' charge injection, which the reset takes. Over the 40 samples at ss_cold (whole
+run) each state's offset has a sigma of 1.35 mV, with opposite signs, and their mean a sigma
+of 8.2 uV (at most 21 uV), row `residual_offset`.
+
+### Low-band noise, estimated
+
+ngspice has no periodic noise analysis, so the chopped noise is an estimate from `.noise`.
+`noise_chop` sweeps the input-referred density from 1 Hz to 100 MHz, and
+`tools/chop_noise.py` integrates it over the band from 1 Hz to fs/20 (82.8 kHz at the 604 ns
+period). Chopped, the density is the sum of |c_k|^2 S(|f - k fs/2|) over the odd harmonics of
+a +-1 square wave, with |c_k|^2 = 4/(pi^2 k^2), and the pair average filters it by
+cos^2(pi f/fs). Above the density's minimum the spectrum is held at its floor, because its
+rise there comes from the falling gain and is not first-stage noise. The whole input noise is
+treated as the first stage's, which overstates the chopped figure by the stage-2 and switch
+noise that does not pass the choppers. The tests check that a white spectrum stays white
+(less the pair filter's 0.8 % of power) and that a pure 1/f spectrum matches the closed form
+7 zeta(3) K / (pi^2 f_chop) near DC.
+
+| Corner | Unchopped (uV rms) | Chopped (uV rms) |
+|---|---|---|
+| tt | 11.98 | 4.72 |
+| ss_cold | 11.33 | 3.98 |
+| ss_hot | 12.54 | 5.54 |
+| ff_cold | 11.03 | 3.74 |
+| ff_hot | 12.34 | 5.31 |
+
+These are estimates from `noise_chop` in the whole run. The stretch row `noise_chopped` holds
+the chopped figure to 11.5 uV, which is what a white 40 nV/rtHz (the stretch density at
+100 kHz) gives over the band.
+
+### The long record
+
+`make chop-record` runs 400 kept samples of the Verilog-A model at tt in the S/H, in mode 00
+and in mode 01, with the controller itself in Icarus through d_cosim and a seeded flicker
+source (K = 5.75e-12 V^2, from `noise_chop`) in the deck. Devices and OSDI models are silent in
+transient, so the deck multiplies the source by the chop sign, as the first stage's own noise
+would be, and adds it at the pair's inputs. The model's offset is set to the unchopped sigma,
+1.21 mV. It takes about 8 minutes on two cores and writes `doc/chop_record.png`. Over
+4.17 to 83.3 kHz the record reads 5.38 uV rms of input-referred noise unchopped and 0.63 uV
+after pair averaging in mode 01, against the estimate's 4.15 and 0.68 uV for the same
+flicker source alone, and the 1210 uV offset falls to 0.05 uV. The unchopped record reads
+above the estimate because a few hundred samples of flicker noise scatter widely about the
+mean spectrum.
+
 ## Behavioural model
 
 `model/ota.va` is the half circuit of a two-stage Miller amplifier on each side. Its elements
@@ -460,17 +613,22 @@ extracted, so that the model sees the same circuit as every other bench.
   frequency 1 to 2 % lower. The model has no output clipping at the rails and no noise.
 
 Against the transistor S/H, with one full-scale step of each sign, the model's settling time is
-within 1.5 to 6.0 % at the five corners. The worst is at ff_hot, where the model settles both
-steps in 108.9 ns against the transistors' 102.7 ns (rising) and 104.1 ns (falling). Its
+within 1.6 to 4.7 % at the five corners. The worst is at ff_hot, where the model settles both
+steps in 119.0 ns against the transistors' 113.7 ns (rising) and 114.8 ns (falling). Its
 fitted gain is that of the open loop, 71.8 dB at its lowest (ss_hot). These are from the whole
-run, with all four blocks extracted. With the pair's bodies on vdd the fitted input
-capacitance fell from 0.544 to 0.467 pF a side at tt, so the feedback factor rose and both
-the transistors and the model settle faster than before (118.9 against 133.8 ns at tt for the
-transistors). Before these changes the worst was 6.9 % at ff_hot (130.2 against 121.8 and
-127.2 ns), and with the first CMFB 4.1 %. A change of the model's gcm to its low-frequency Y
-reading moves its settling by less than 0.1 ns, so the model's CM loop speed is not the
-cause. The model's second stage is linear and its two steps stay equal, while the
-transistors' steps differ by 1 to 5 ns. We have not traced that asymmetry further.
+run, with all four blocks extracted and the chopper held low. The chopper's switches add to
+the fitted input capacitance, which rose from 0.467 to 0.577 pF a side at tt, and the model
+follows the slower settling that this gives. With the pair's bodies on vdd, before the
+chopper, the fitted input capacitance had fallen from 0.544 to 0.467 pF a side at tt and the
+worst was 6.0 % at ff_hot. Before those changes it was 6.9 % at ff_hot (130.2 against 121.8
+and 127.2 ns), and with the first CMFB 4.1 %. A change of the model's gcm to its
+low-frequency Y reading moves its settling by less than 0.1 ns, so the model's CM loop speed
+is not the cause. The model's second stage is linear and its two steps stay equal, while the
+transistors' steps differ by 0.05 to 1.1 ns. We have not traced that asymmetry further.
+
+The model's `chop` pin multiplies the offset by -tanh((V(chop) - V(vdd)/2) / 50 mV), so the
+offset's sign follows the chop state with no event. `tests/test_model_va.py` checks +vos with
+chop low, -vos with chop high, zero at vdd/2 and no current into the pin.
 
 ## Design failures
 
@@ -546,3 +704,13 @@ transistors' steps differ by 1 to 5 ns. We have not traced that asymmetry furthe
 | `startup` 4.27 mV high at ss_cold at a range end (whole run) | the 7.9 % mirror trim had been set for the nominal levels | 7.1 %: -2.7 to +3.9 mV |
 | the whole run's rows took 926 s with the range rows | 40 more `sh` runs of about 90 s each | a 0.5 ns largest step in `sh` (0.2 ns before), which moves the settling time by under 0.1 ns: 648 s |
 | `tools/install_deps.sh` stopped at `pip install` on a distribution Python | the system's Python is externally managed (PEP 668) | a virtual environment under `build/venv`, first on PATH in the Makefile |
+| input chopper transmission gates of 4/0.15 and 8/0.35 read 2.97 kohm at 0.9 V at ss_cold (`ron_chop`, schematic) | at 1.62 V and -40 C the nfet_01v8_lvt is nearly off above 0.8 V and the pfet_01v8_lvt barely on below 0.9 V | 12/0.15 with 32/0.35: 0.90 kohm worst |
+| o1 chopper switches of 12/0.15 read 416 ohm at 0.75 V at ss_cold | o1 reaches 0.66 V at the ss_cold range ends, where an nfet gated at 1.62 V has little overdrive | 28/0.15: 184 ohm worst (ss_hot) |
+| the reset test counted tens of thousands of unknowns on a known output (`logic`, mutant runs) | Icarus 13's `$isunknown` returned 1 on a concatenation of two known bits | each output tested alone |
+| a one-flop reset synchroniser passed the first logic bench | no reset release landed just before phi1 | releases swept over eight clk slots before phi1, on both sides of an edge: 1044 failures for that mutant |
+| the synthesised controller had a conb_1 | the synchroniser's first stage took a constant 1 | it takes `rst_n` as D, so no tie cell is needed |
+| setup slack on `sample` 0.59 ns at the slow corner (`flow`) | the stock port buffering chose the delay cell clkdlybuf4s15_1 | `BUFFER_PORTS_ARGS` names buf_2: 0.88 ns |
+| `ol_chop` at ss_cold: sample 30 with chop high gave servo = -98.9 V and a residual sigma of 7.8 V | the servo's gain of 1e6 leaves a saturated DC solution that gmin stepping can reach, and a nodeset made the op fail into an unsettled transient one | a +-30 mV diode clamp on the servo, and no figure unless both states null the output within 1 uV |
+| `sh_chop` at ss_cold reached 300 ns in over 10 minutes with KLU | the KLU solver stalls on this circuit at that corner (it saved 40 % at tt) | the default solver, about 5 minutes a run |
+| a mismatch sample rerun in plain ngspice read another offset than in signoff | signoff's start-up file (`ngbehavior=hsa`) changes the draws | reruns copy the run folder's `.spiceinit` |
+| `ol_chop` failed its operating point at every crossing at 85 C (`signoff sim crossings/ota.toml ol_chop`) | the clamp diodes' saturation current (1e-9 A, n = 0.1) scaled up with temperature by the default xti and eg, so they conducted at any servo level | is = 1e-15 A with xti = 0, which clamps at about +-0.1 V at every temperature: all fourteen crossings and five corners null, and the 40 samples at ss_cold read the same 8.16 uV |
