@@ -14,7 +14,7 @@ Rchop chop_src chop 100
 * servo clamp at about +-0.1 V
 * Without it the op can settle with the OTA saturated and the servo tens of volts away, which
 * happened with chop high on some ss_cold samples. The diodes' saturation current is held
-* constant over temperature, because the kit's default scaling made them conduct at 85 C and
+* constant over temperature, because ngspice's default scaling made them conduct at 85 C and
 * the op then failed at every hot crossing.
 Dup servo clamp_up dclamp
 Ddown clamp_down servo dclamp

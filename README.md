@@ -154,13 +154,13 @@ every row is met, the chopped mode's among them.
 
 Each drawn block has its own configuration of kind analog, which ends SIGNOFF PASS: no DRC
 error in the kit's KLayout deck or Magic's full rules, an LVS match, and the block's row at the
-five corners with that block extracted and the others from their schematics.
+five corners with that block extracted and the others from their schematics, the chopper among them.
 
 | Configuration | Row | Result | Area | Picture |
 |---|---|---|---|---|
 | `signoff/ota_core.toml` | `gain_core`, >= 66 dB | 71.8 dB (ss_hot) | 45.7 x 55.9 um, 2569 um2 | `doc/ota_core_layout.png` |
-| `signoff/ota_stage2.toml` | `pm_diff_stage2`, >= 55 deg | 75.9 deg (ff_hot) | 105.4 x 79.8 um, 8405 um2 | `doc/ota_stage2_layout.png` |
-| `signoff/ota_cmfb.toml` | `pm_cm_cmfb`, >= 50 deg | 57.2 deg (ff_hot) | 75.5 x 139.8 um, 10649 um2 | `doc/ota_cmfb_layout.png` |
+| `signoff/ota_stage2.toml` | `pm_diff_stage2`, >= 55 deg | 76.5 deg (ff_hot) | 105.4 x 79.8 um, 8405 um2 | `doc/ota_stage2_layout.png` |
+| `signoff/ota_cmfb.toml` | `pm_cm_cmfb`, >= 50 deg | 57.0 deg (ff_hot) | 75.5 x 139.8 um, 10649 um2 | `doc/ota_cmfb_layout.png` |
 | `signoff/ota_bias.toml` | `pm_vbp_bias`, >= 45 deg | 103.5 deg (ff_hot) | 57.4 x 48.0 um, 2753 um2 | `doc/ota_bias_layout.png` |
 
 The project adds rows of its own, all met at every corner:
@@ -210,7 +210,8 @@ ranges, outside CI, with all four blocks extracted, at the nominal levels and at
 rows' combinations of the operating ranges' ends. Before the chopper, every row that they feed
 was met there but the two output CM range rows at sf, 1.62 V, -40 C (the corner sf_cold
 above), with pm_cm 56.4 deg, settling 161.9 ns and gain 68.9 dB at their worst crossings. The
-chopper's own benches were then run at the same crossings (CROSSNOTE). The tables are in
+chopper's own benches were then run at the same crossings, where every row that they feed
+is met (the o1 switch at 187 of 200 ohm at fs, 1.62 V, 85 C). The tables are in
 `doc/design_notes.md`. Five planted faults are caught in the whole run. A Miller capacitor
 tied to the other output (in the stage-2 script and schematic alike) fails `pm_diff`. The
 pair's fingers grouped apart in the core's script (LVS still matches) fail `gradient`. The

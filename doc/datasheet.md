@@ -248,7 +248,7 @@ schematic.
 | skew run | `signoff run signoff/ota_skew.toml` | the range rows at sf_cold and fs_hot_lowv | about 3 min on eight cores |
 | block runs | `signoff run signoff/BLOCK.toml` for `ota_core`, `ota_stage2`, `ota_cmfb`, `ota_bias` | DRC, LVS and extraction of the block, its one row at the five corners | about 10 s each |
 | crossings run | `make crossings` | `ol`, `lb_dm`, `lb_cm`, `sh` and `startup` at fourteen crossings, with the range rows' combinations, in `build/crossings`, and `ron_chop`, `ol_chop` and `sh_chop` there | 22 min on eight cores before the chopper |
-| chopped crossings | `signoff sim crossings/ota.toml ron_chop ol_chop sh_chop --corner CROSSINGS --samples 0 -j 8` | the chopper's benches alone at the fourteen crossings | CROSSTIME |
+| chopped crossings | `signoff sim crossings/ota.toml ron_chop ol_chop sh_chop --samples 0 -j 8` at the fourteen crossings | the chopper's benches alone at the fourteen crossings | about 17 min on eight cores |
 | record | `make chop-record` | the model in the chopped S/H with the controller in Icarus, 400 samples a mode | about 8 min on two cores |
 | datasheet runs | `make datasheet` | the runs behind the plots, in `build/datasheet`, with the range rows' combinations of the same benches | 11.5 min |
 
@@ -392,6 +392,12 @@ figure (crossings run, extracted).
 | Output CM at the range ends, after power-up | `vocm_range_startup` | <= 4 | 6.01 | sf_lv_cold | 0.02 to 6.01 | mV |
 | Tail Vsd at the range ends | `tail_headroom_range` | >= 100 | 144 | sf_lv_cold | 144 to 1035 | mV |
 | Power | `power` | **<= 1** (tt) | 0.723 | fs_hv_cold | 0.535 to 0.723 | mW |
+
+The chopper's benches at the same crossings meet every row that they feed: the chopped S/H
+holds within 0.075 % (ff_lv_hot) and settles in 150.0 ns at worst (ff_rc_high), the input
+switch reads 0.90 kohm at worst (ss_rc_low) and the o1 switch 187 ohm (fs_lv_hot), against
+200 ohm (chopped crossings run, extracted blocks with the chopper's schematic). The table
+above was made before the chopper was added.
 
 The stretch gain of 72 dB, which the specification asks at typical alone, is missed at most
 crossings. The power limit, too, applies at typical, and the crossings' figures are given for

@@ -359,6 +359,34 @@ read 10.4 to 17 mV of output CM at four of these crossings (sf at both ends, fs 
 1.98 V hot), and `lb_cm` failed at ss, 1.98 V, 85 C, where its 1 kHz sweep start read
 -45.9 deg.
 
+The chopper's benches were then run at the same crossings on their own
+(`signoff sim crossings/ota.toml ron_chop ol_chop sh_chop --corner` with the fourteen,
+`--samples 0`, about 17 minutes on eight cores), and `make crossings` now takes them too.
+Every row that they feed is met. `ol_chop` nulls both chop states at every crossing, with
+under 15 nV of residual on nominal devices, once its clamp was mended (design failures).
+
+| Crossing | Held error, chopped (%) | Settling, chopped (ns) | Input switch (kohm) | o1 switch (ohm) |
+|---|---|---|---|---|
+| ff_lv_cold | 0.061 | 105.6 | 0.280 | 73.9 |
+| ff_lv_hot | 0.075 | 123.9 | 0.258 | 104.3 |
+| ss_hv_cold | 0.046 | 125.5 | 0.245 | 38.3 |
+| ss_hv_hot | 0.050 | 144.2 | 0.236 | 59.6 |
+| sf_lv_cold | 0.058 | 123.4 | 0.617 | 77.8 |
+| sf_lv_hot | 0.065 | 135.7 | 0.362 | 108.8 |
+| sf_hv_cold | 0.052 | 110.6 | 0.191 | 30.8 |
+| sf_hv_hot | 0.056 | 126.3 | 0.183 | 49.0 |
+| fs_lv_cold | 0.056 | 123.5 | 0.352 | 184.0 |
+| fs_lv_hot | 0.071 | 144.2 | 0.304 | 187.4 |
+| fs_hv_cold | 0.048 | 112.6 | 0.169 | 36.8 |
+| fs_hv_hot | 0.056 | 134.4 | 0.187 | 57.4 |
+| ss_rc_low | 0.060 | 104.0 | 0.900 | 176.9 |
+| ff_rc_high | 0.053 | 150.0 | 0.147 | 46.6 |
+
+The o1 switch has the least margin of the chopper's rows, 187 ohm against 200 ohm at
+fs_lv_hot, and the input switch 0.90 kohm against 1 kohm at ss_rc_low, as at ss_cold. The
+range rows were not run with `chop` high, since the chopped benches judge the nominal levels
+and both loops are the same in either state.
+
 ## Behaviour worth knowing
 
 - **Output common mode.** The CMFB sets the load current, so the output CM sits off `vocm` by
@@ -535,7 +563,7 @@ Forty transient samples of `sh_chop` would take CI past its time, so the residua
 comes from `ol_chop`: the open loop's operating point with `chop` low, then high, in one run,
 so that both states see the same mismatch draw, and their mean as the ADC would take it. On
 some ss_cold samples with chop high the operating point first settled with the OTA saturated
-and the servo at -98.9 V. `ol_chop` clamps the servo at about 30 mV and prints no figure
+and the servo at -98.9 V. `ol_chop` clamps the servo at about 0.1 V and prints no figure
 unless both states null the output within 1 uV. The figure is a DC one, so it leaves out the
 switches' charge injection, which the reset takes. Over the 40 samples at ss_cold (whole
 run) each state's offset has a sigma of 1.35 mV, with opposite signs, and their mean a sigma
@@ -710,7 +738,7 @@ chop low, -vos with chop high, zero at vdd/2 and no current into the pin.
 | a one-flop reset synchroniser passed the first logic bench | no reset release landed just before phi1 | releases swept over eight clk slots before phi1, on both sides of an edge: 1044 failures for that mutant |
 | the synthesised controller had a conb_1 | the synchroniser's first stage took a constant 1 | it takes `rst_n` as D, so no tie cell is needed |
 | setup slack on `sample` 0.59 ns at the slow corner (`flow`) | the stock port buffering chose the delay cell clkdlybuf4s15_1 | `BUFFER_PORTS_ARGS` names buf_2: 0.88 ns |
-| `ol_chop` at ss_cold: sample 30 with chop high gave servo = -98.9 V and a residual sigma of 7.8 V | the servo's gain of 1e6 leaves a saturated DC solution that gmin stepping can reach, and a nodeset made the op fail into an unsettled transient one | a +-30 mV diode clamp on the servo, and no figure unless both states null the output within 1 uV |
+| `ol_chop` at ss_cold: sample 30 with chop high gave servo = -98.9 V and a residual sigma of 7.8 V | the servo's gain of 1e6 leaves a saturated DC solution that gmin stepping can reach, and a nodeset made the op fail into an unsettled transient one | a diode clamp on the servo (about +-0.1 V, see below), and no figure unless both states null the output within 1 uV |
 | `sh_chop` at ss_cold reached 300 ns in over 10 minutes with KLU | the KLU solver stalls on this circuit at that corner (it saved 40 % at tt) | the default solver, about 5 minutes a run |
 | a mismatch sample rerun in plain ngspice read another offset than in signoff | signoff's start-up file (`ngbehavior=hsa`) changes the draws | reruns copy the run folder's `.spiceinit` |
 | `ol_chop` failed its operating point at every crossing at 85 C (`signoff sim crossings/ota.toml ol_chop`) | the clamp diodes' saturation current (1e-9 A, n = 0.1) scaled up with temperature by the default xti and eg, so they conducted at any servo level | is = 1e-15 A with xti = 0, which clamps at about +-0.1 V at every temperature: all fourteen crossings and five corners null, and the 40 samples at ss_cold read the same 8.16 uV |
