@@ -7,9 +7,7 @@ abate-skew input offset in both chop states, and what is left after de-chopping
 .include cells/ota_cmfb.spice
 .include benches/lib/supplies.spice
 .include benches/lib/ol_fixture.spice
-
-Vchop chop_src 0 0
-Rchop chop_src chop 100
+.include benches/lib/chop_low.spice
 
 * servo clamp at about +-0.1 V
 * Without it the op can settle with the OTA saturated and the servo tens of volts away, which

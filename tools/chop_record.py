@@ -10,7 +10,7 @@ from pathlib import Path
 import numpy as np
 
 from chop_noise import NoiseError, band_noise, read_spectrum
-from settle import SettleError, hold_phases
+from settle import SettleError, chop_state, hold_phases
 from wrdata import DataError, read_columns
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -125,13 +125,10 @@ def held_values(time, value, clock, chop):
         tail = (time >= end - WINDOW_S) & (time <= end)
         if np.count_nonzero(tail) < 5:
             raise RecordError(f"fewer than 5 points at the end of the hold at {start * 1e9:.0f} ns")
-        level = chop[(time >= start) & (time <= end)] / clock.max()
-        if level.max() < 0.1:
-            states.append(0)
-        elif level.min() > 0.9:
-            states.append(1)
-        else:
-            raise RecordError(f"chop moves in the hold at {start * 1e9:.0f} ns")
+        try:
+            states.append(chop_state(time, chop, start, end, clock.max()))
+        except SettleError as error:
+            raise RecordError(str(error)) from None
         samples.append(value[tail].mean())
     return np.array(samples), np.array(states)
 
