@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""Input offset shift of the OTA under a linear threshold gradient over the drawn core."""
+"""Input offset shift under a linear threshold gradient on the core's pair and load fingers."""
 import argparse
 import sys
 from pathlib import Path

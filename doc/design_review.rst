@@ -453,3 +453,10 @@ earlier row says so.
        that prints OpenROAD's own slack and violation figures as rows.
      - The ``flow`` bench's rows ``routed``, ``setup_slow``, ``hold_slow``, ``setup_fast`` and
        ``hold_fast``: 0 violations, slacks of 0.88, 0.26, 2.19 and 0.11 ns.
+   * - 48
+     - Documents gave ``grad``'s shift as the whole amplifier's (stage 2 cancels no gradient)
+       and the start-up output CM without its zero input (a held full-scale sample fails
+       ``vocm_range_startup`` at ss_cold).
+     - moderate
+     - Conditions stated with each figure.
+     - No new run.

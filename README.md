@@ -146,8 +146,8 @@ every row is met, the chopped mode's among them.
 | Held output against 0.8 V | <= 0.5 % | 0.061 % (ff_hot), 0.055 % at tt | `sh` |
 | Offset sigma, 100 samples at ss_cold | <= 2 mV | 1.26 mV | `ol` |
 | Samples of the first 40 with 66 dB and 6 mV | >= 38 | 40 | `ol` |
-| Offset shift under a 0.5 mV/um gradient | <= 0.25 mV | 0.020 mV (ss_cold) | `grad` |
-| Output CM 10 us after power-up in hold | <= 10 mV | 1.92 mV (ff_hot) | `startup` |
+| Offset shift under a 0.5 mV/um gradient on the core's pair and load fingers | <= 0.25 mV | 0.020 mV (ss_cold) | `grad` |
+| Output CM 10 us after power-up in hold, with zero input held | <= 10 mV | 1.92 mV (ff_hot) | `startup` |
 | Power at typical | <= 1 mW | 0.632 mW | `startup` |
 | Input noise at 100 kHz (stretch), estimated from .noise | <= 40 nV/rtHz | 24.2 nV/rtHz (ss_hot) | `noise` |
 | Verilog-A model against the transistor S/H on settling | <= 15 % | 4.66 % (ff_hot) | `model` |
@@ -173,7 +173,7 @@ The project adds rows of its own, all met at every corner:
 | `top_plate_floor`, lowest top-plate voltage | >= 50 mV | 177 mV (ss_hot) | `sh` |
 | `memory`, held output's memory of the previous sample | <= 0.05 % | 1.8e-4 % (tt) | `sh` |
 | `vocm_mismatch`, first 40 samples at ss_cold with the output CM within 10 mV at the operating point | >= 38 | 39 | `ol` |
-| `startup_mismatch`, first 40 samples at ss_cold with the output CM within 10 mV 10 us after power-up | >= 39 | 39 | `startup` |
+| `startup_mismatch`, first 40 samples at ss_cold with the output CM within 10 mV 10 us after power-up with zero input held | >= 39 | 39 | `startup` |
 | `pm_vbp`, phase margin of the vbp bias loop | >= 45 deg | 103.5 deg (ff_hot) | `lb_vbp` |
 | `model_gain`, DC gain of the fitted model | >= 66 dB | 71.8 dB (ss_hot) | `model` |
 

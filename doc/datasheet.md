@@ -129,10 +129,10 @@ does not enter the sample. `rst` must be low for the whole of phi2, since a clos
 shorts the first stage. Outside the S/H (open loop, loop-break tests) it is held low.
 
 The amplifier starts by itself. With the supply, `ibias` and the references ramped from zero
-in 1 us, the clocks running from phi2 and discharged capacitors, the output common mode is
-within 1.9 mV of `vocm` 10 us later at every corner, and within 3.9 mV at every end of the
-operating ranges (`startup`, whole run). At sf_cold it is 6.0 mV off at the worst range end
-(known limits).
+in 1 us, the clocks running from phi2, discharged capacitors and zero input held, the output
+common mode is within 1.9 mV of `vocm` 10 us later at every corner, and within 3.5 mV at
+every end of the operating ranges (`startup`, whole run). At sf_cold it is 5.4 mV off at the
+worst range end (known limits).
 
 ## Chopped mode
 
@@ -272,11 +272,11 @@ project added.
 | Half against full-scale gain error | `linearity` | <= 0.05 | 0.0017 | 0.0024 | 0.0048 | 0.0006 | 0.0009 | % | extracted |
 | Memory of the previous sample | `memory` | <= 0.05 | 1.8e-4 | 5.6e-5 | 5.1e-6 | 1.6e-4 | 4.0e-6 | % | extracted |
 | Lowest top-plate voltage | `top_plate_floor` | >= 50 | 193 | 200 | 177 | 219 | 208 | mV | extracted |
-| Output CM 10 us after power-up | `startup` | **<= 10** | 0.80 | 0.36 | 0.29 | 0.98 | 1.92 | mV | extracted |
+| Output CM 10 us after power-up, with zero input held | `startup` | **<= 10** | 0.80 | 0.36 | 0.29 | 0.98 | 1.92 | mV | extracted |
 | Output CM error, open loop | | | 0.81 | 0.30 | 0.32 | 1.00 | 1.93 | mV | extracted |
 | Power, bias current included | `power` | **<= 1** (tt) | 0.632 | 0.537 | 0.547 | 0.728 | 0.723 | mW | extracted |
 | Input noise at 100 kHz, estimated from .noise | `noise` | **<= 40** (stretch) | 21.8 | 19.6 | 24.2 | 18.8 | 23.5 | nV/rtHz | extracted |
-| Offset shift, 0.5 mV/um gradient | `gradient` | **<= 0.25** | 0.015 | 0.020 | 0.013 | 0.017 | 0.012 | mV | extracted |
+| Offset shift, 0.5 mV/um gradient on the core's pair and load fingers | `gradient` | **<= 0.25** | 0.015 | 0.020 | 0.013 | 0.017 | 0.012 | mV | extracted |
 | vcmi inside the pair's input window | `input_window` | >= 100 | 538 | 187 | 408 | 594 | 688 | mV | schematic |
 | S/H switch on-resistance, 0 V to vdd | `switch_ron` | <= 2 | 0.47 | 1.56 | 0.82 | 0.28 | 0.33 | kohm | schematic |
 | vbp bias-loop phase margin | `pm_vbp` | >= 45 | 104.14 | 105.77 | 104.16 | 104.30 | 103.50 | deg | extracted |
@@ -312,9 +312,9 @@ sf_cold and stand on `signoff/pending` (known limits).
 | `memory_range` | <= 0.05 % | 1.0e-04 | 1.4e-03 | 6.9e-05 | 9.5e-04 | 3.7e-04 | 3.4e-04 | 1.4e-04 |
 | `top_plate_floor_range` | >= 50 mV | 150.3 | 145.5 | 136.1 | 156.4 | 162.3 | 153.7 | 146.6 |
 
-The output CM rows take `ol` at the operating point and `startup` 10 us after power-up, on
-nominal devices. Their 4 mV leaves room for 3.5 mV rms of mismatch within the 10 mV of the
-specification's start-up row.
+The output CM rows take `ol` at the operating point and `startup` 10 us after power-up with
+zero input held, on nominal devices. Their 4 mV leaves room for 3.5 mV rms of mismatch within
+the 10 mV of the specification's start-up row.
 
 ![Differential loop gain](loop_dm.png)
 
@@ -345,7 +345,7 @@ where the specification sets them and where the tail has the least headroom.
 | Input offset sigma, 100 samples | `offset_sigma` | **<= 2 mV** | 1.26 mV | extracted, whole run |
 | First 40 samples with 66 dB and 6 mV | `yield_40` | **>= 38 of 40** | 40 | extracted, whole run |
 | First 40 samples with the open-loop output CM within 10 mV | `vocm_mismatch` | >= 38 of 40 | 39 | extracted, whole run |
-| First 40 samples with the output CM within 10 mV, 10 us after power-up | `startup_mismatch` | >= 39 of 40 | 39 | extracted, whole run |
+| First 40 samples with the output CM within 10 mV, 10 us after power-up with zero input held | `startup_mismatch` | >= 39 of 40 | 39 | extracted, whole run |
 | Offset left after de-chopping, sigma of 40 samples | `residual_offset` | <= 0.1 mV | 0.0082 mV | extracted, whole run |
 | Offset over 100 samples | | | -2.70 to 3.49 mV | extracted, whole run |
 | Open-loop output CM error over 100 samples | | | 3.49 mV rms, 10.07 mV worst | extracted, whole run |
@@ -355,8 +355,11 @@ where the specification sets them and where the tail has the least headroom.
 The offset is untrimmed. The chopper's devices change the order of the kit's mismatch draws,
 so these samples are other parts than those of the unchopped design, which read 1.11 mV of
 sigma and 40 of 40 in both output CM rows. The chopped mode removes the offset (chopped
-mode, below). A linear gradient adds little to it, because the common-centroid
-rows cancel its first-order term (0.020 mV at worst under 0.5 mV/um, row `gradient` above).
+mode, below). A linear gradient over the core's pair and load rows adds little to it,
+because the common-centroid rows cancel its first-order term (0.020 mV at worst under
+0.5 mV/um, row `gradient` above). Stage 2's two halves are mirrored 52 um apart and do not
+cancel a gradient, so across the whole amplifier a gradient moves the offset further than
+that row shows.
 
 ![Offset histogram](offset_ss_cold.png)
 
@@ -497,7 +500,9 @@ To use it, run `make model` and take the `ota_model.spice` of the wanted corner 
 - At sf_cold (sf, 1.62 V, -40 C) the output CM misses its 4 mV range rows: 6.3 mV in the open
   loop and 5.4 mV after power-up at the worst range ends, where the pair's hold-phase CM and
   the CMFB's replica at `vcmi` are furthest apart. It stays inside the specification's 10 mV
-  on nominal devices, with less room for mismatch. Both rows are on `signoff/pending`.
+  on nominal devices, with less room for mismatch. Both rows are on `signoff/pending`. With a
+  full-scale sample held, `vocm_range_startup` also fails at ss_cold's range ends, because
+  the output CM in hold moves with the held sample's sign.
 - The CM loop has the least margin: `pm_cm` is 56.3 deg at ff_hot against its limit of
   50 deg, and 55.7 deg at the worst range end there. Its sense network is a lag, so after a
   CM kick the output common mode first recovers at the 3 to 6 MHz crossover, and its last
