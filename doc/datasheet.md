@@ -130,7 +130,7 @@ shorts the first stage. Outside the S/H (open loop, loop-break tests) it is held
 
 The amplifier starts by itself. With the supply, `ibias` and the references ramped from zero
 in 1 us, the clocks running from phi2, discharged capacitors and zero input held, the output
-common mode is within 1.9 mV of `vocm` 10 us later at every corner, and within 3.5 mV at
+common mode is within 1.9 mV of `vocm` 10 us later at every corner, and within 3.52 mV at
 every end of the operating ranges (`startup`, whole run). At sf_cold it is 5.4 mV off at the
 worst range end (known limits).
 
